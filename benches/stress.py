@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Worst terminal-pair voltage of every 1.8 V device in a saved transient."""
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+THIN_MODELS = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8_hvt",
+}
+RAIL_MARGIN = 0.2
+
+
+def read_raw(path):
+    """Names and a (points, variables) array from an ngspice binary raw file."""
+    blob = pathlib.Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3:
+                raise ValueError(f"{path}: unreadable variable line {line!r}")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data is not a transient")
+    count = int(fields["No. Variables"])
+    points = int(fields["No. Points"])
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != count * points:
+        raise ValueError(f"{path}: {data.size} values, expected {count * points}")
+    return names, data.reshape(points, count)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_netlist(text):
+    """Subcircuits as {name: (ports, instances)} and the top-level instances."""
+    subckts = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            current = (words[1].lower(), ports, [])
+        elif head == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif head.startswith("x"):
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            if len(nodes) < 2:
+                raise ValueError(f"unreadable instance: {line}")
+            instance = (head, nodes[:-1], nodes[-1])
+            (current[2] if current else top).append(instance)
+    if current is not None:
+        raise ValueError(f".subckt {current[0]} has no .ends")
+    return subckts, top
+
+
+def thin_devices(subckts, top):
+    """(path, model, nets) of every 1.8 V device, nets named as ngspice saves them."""
+    found = []
+
+    def walk(instances, prefix, mapping):
+        for name, nodes, model in instances:
+            nets = [mapping.get(node, prefix + node) if node != "0" else "0" for node in nodes]
+            path = prefix + name
+            if model in THIN_MODELS:
+                found.append((path, model, nets))
+            elif model in subckts:
+                ports, body = subckts[model]
+                if len(ports) != len(nets):
+                    raise ValueError(f"{path}: {len(nets)} nodes for {len(ports)} ports of {model}")
+                walk(body, path + ".", dict(zip(ports, nets)))
+
+    walk(top, "", {})
+    return found
+
+
+def worst_stress(names, data, devices):
+    """(worst voltage, device path) over every device's terminal pairs."""
+    column = {name: index for index, name in enumerate(names)}
+    worst = (-1.0, None)
+    for path, _model, nets in devices:
+        columns = []
+        for net in nets:
+            if net == "0":
+                continue
+            key = f"v({net})"
+            if key not in column:
+                raise KeyError(f"{path}: net {net} is not in the raw file")
+            columns.append(column[key])
+        values = data[:, columns]
+        if len(columns) < len(nets):
+            values = np.column_stack([values, np.zeros(len(data))])
+        spread = float(np.max(values.max(axis=1) - values.min(axis=1)))
+        if spread > worst[0]:
+            worst = (spread, path)
+    if worst[1] is None:
+        raise ValueError("no 1.8 V device found")
+    return worst
+
+
+def node_range(names, data, net):
+    key = f"v({net})"
+    if key not in names:
+        raise KeyError(f"net {net} is not in the raw file")
+    values = data[:, names.index(key)]
+    return float(values.min()), float(values.max())
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
+    subckts, top = parse_netlist(netlist)
+    devices = thin_devices(subckts, top)
+    names, data = read_raw(folder / "stress.raw")
+    worst, path = worst_stress(names, data, devices)
+    avdd = node_range(names, data, "avdd")[0]
+    top_low, top_high = node_range(names, data, "xana.top")
+    print(f"thin_devices = {len(devices)}")
+    print(f"worst device: {path}")
+    print(f"max_thin_oxide_v = {worst:.4f}")
+    print(f"top_min_v = {top_low:.4f}")
+    print(f"top_max_v = {top_high:.4f}")
+    print(f"top_margin_vss_v = {top_low + RAIL_MARGIN:.4f}")
+    print(f"top_margin_avdd_v = {avdd + RAIL_MARGIN - top_high:.4f}")
+    (folder / "stress.raw").unlink()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"stress: {error}")
