@@ -1,0 +1,403 @@
+.subckt lsar_dac TOP REFN VCM BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD D7_A D6_A D5_A D4_A D3_A D2_A D1_A D0_A
++ PHD PHD_B PHT PHT_B VREF AVDD VSS
+
+* CAPACITOR ARRAY
+* Every unit is its own instance so that it draws its own mismatch.
+XC7_0 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_1 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_2 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_3 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_4 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_5 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_6 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_7 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_8 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_9 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_10 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_11 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_12 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_13 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_14 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_15 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_16 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_17 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_18 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_19 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_20 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_21 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_22 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_23 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_24 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_25 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_26 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_27 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_28 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_29 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_30 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_31 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_32 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_33 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_34 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_35 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_36 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_37 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_38 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_39 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_40 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_41 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_42 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_43 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_44 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_45 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_46 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_47 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_48 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_49 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_50 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_51 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_52 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_53 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_54 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_55 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_56 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_57 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_58 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_59 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_60 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_61 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_62 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_63 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_64 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_65 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_66 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_67 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_68 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_69 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_70 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_71 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_72 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_73 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_74 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_75 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_76 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_77 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_78 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_79 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_80 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_81 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_82 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_83 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_84 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_85 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_86 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_87 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_88 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_89 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_90 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_91 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_92 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_93 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_94 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_95 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_96 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_97 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_98 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_99 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_100 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_101 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_102 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_103 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_104 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_105 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_106 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_107 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_108 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_109 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_110 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_111 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_112 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_113 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_114 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_115 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_116 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_117 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_118 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_119 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_120 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_121 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_122 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_123 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_124 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_125 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_126 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC7_127 TOP BOT7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC6_0 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_1 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_2 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_3 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_4 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_5 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_6 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_7 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_8 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_9 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_10 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_11 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_12 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_13 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_14 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_15 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_16 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_17 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_18 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_19 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_20 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_21 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_22 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_23 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_24 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_25 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_26 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_27 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_28 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_29 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_30 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_31 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_32 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_33 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_34 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_35 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_36 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_37 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_38 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_39 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_40 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_41 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_42 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_43 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_44 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_45 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_46 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_47 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_48 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_49 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_50 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_51 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_52 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_53 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_54 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_55 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_56 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_57 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_58 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_59 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_60 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_61 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_62 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC6_63 TOP BOT6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC5_0 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_1 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_2 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_3 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_4 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_5 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_6 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_7 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_8 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_9 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_10 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_11 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_12 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_13 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_14 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_15 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_16 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_17 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_18 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_19 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_20 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_21 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_22 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_23 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_24 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_25 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_26 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_27 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_28 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_29 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_30 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC5_31 TOP BOT5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC4_0 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_1 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_2 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_3 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_4 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_5 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_6 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_7 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_8 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_9 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_10 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_11 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_12 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_13 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_14 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_15 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC3_0 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_1 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_2 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_3 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_4 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_5 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_6 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_7 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC2_0 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_1 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_2 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_3 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC1_0 TOP BOT1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC1_1 TOP BOT1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XC0_0 TOP BOT0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+XCD TOP BOTD sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+* REPLICA PLATE
+* 264 units are Ctot plus 71 fF, the estimated TOP parasitic in whole units.
+XCR REFN VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=264
+
+* WIRE ESTIMATES
+* TOP wire only. The comparator input and the reset gate bring TOP to about 75 fF.
+CWTOP TOP VSS 40f
+CWREFN REFN VSS 10f
+CWBOT7 BOT7 VSS 30.6f
+CWBOT6 BOT6 VSS 17.8f
+CWBOT5 BOT5 VSS 11.4f
+CWBOT4 BOT4 VSS 8.2f
+CWBOT3 BOT3 VSS 6.6f
+CWBOT2 BOT2 VSS 5.8f
+CWBOT1 BOT1 VSS 5.4f
+CWBOT0 BOT0 VSS 5.2f
+CWBOTD BOTD VSS 5.2f
+
+* RESET GATES
+* Low-threshold devices, because regular ones at VCM = 0.9 V reach 1.2 Mohm um at ss -40C.
+XMRTN TOP PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ with MRTP 0.40 to 1.19 kohm over 0.75 to 1.05 V at ss -40C
+XMRTP TOP PHT_B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the upper half of the range, L at the kit minimum
+XMRRN REFN PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to MRTN
+XMRRP REFN PHT_B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to MRTP
+
+* BIT DRIVERS
+* NAND drives the pull-up gate and NOR the pull-down gate. The narrow L = 1 um NMOS delay the
+* edges an NMOS starts until they meet the edges a PMOS starts, which keeps the bits within 0.5 ns.
+* bit 7
+XMUA7 UP7 D7_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ L 0.35 um for 0.004 nA/um off at ff 105C
+XMUB7 UP7 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ 4x the NMOS so both edges of the gate match
+XMUC7 UP7 PHD US7 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ slowed to match the PMOS edges
+XMUD7 US7 D7_A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMDA7 DS7 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ series pair, 8x the NMOS
+XMDB7 DN7 D7_A DS7 AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMDC7 DN7 D7_A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMPU7 BOT7 UP7 VREF VREF sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ Ron 0.88 kohm at ss -40C, settles TOP to 1/4 LSB in 12.5 ns through the 100 ohm VREF source
+XMPD7 BOT7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Ron 1.1 kohm at ss -40C to match the pull-up, table nfet_01v8 L=0.15 gives 17x the pfet current
+
+* bit 6
+XMUA6 UP6 D6_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
+XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
+XMUC6 UP6 PHD US6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMUD6 US6 D6_A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMDA6 DS6 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
+XMDB6 DN6 D6_A DS6 AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
+XMDC6 DN6 D6_A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMPU6 BOT6 UP6 VREF VREF sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ half of bit 7
+XMPD6 BOT6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
+
+* bit 5
+XMUA5 UP5 D5_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
+XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
+XMUC5 UP5 PHD US5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMUD5 US5 D5_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMDA5 DS5 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
+XMDB5 DN5 D5_A DS5 AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
+XMDC5 DN5 D5_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
+XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
+
+* bit 4
+XMUA4 UP4 D4_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUC4 UP4 PHD US4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUD4 US4 D4_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA4 DS4 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB4 DN4 D4_A DS4 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC4 DN4 D4_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMPU4 BOT4 UP4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of bit 5
+XMPD4 BOT4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
+
+* bit 3
+XMUA3 UP3 D3_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUC3 UP3 PHD US3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUD3 US3 D3_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA3 DS3 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB3 DN3 D3_A DS3 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC3 DN3 D3_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMPU3 BOT3 UP3 VREF VREF sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of bit 4
+XMPD3 BOT3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/16 of the pull-up in W/L
+
+* bit 2
+XMUA2 UP2 D2_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUC2 UP2 PHD US2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUD2 US2 D2_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA2 DS2 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB2 DN2 D2_A DS2 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC2 DN2 D2_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMPU2 BOT2 UP2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+XMPD2 BOT2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+
+* bit 1
+XMUA1 UP1 D1_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUC1 UP1 PHD US1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUD1 US1 D1_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA1 DS1 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB1 DN1 D1_A DS1 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC1 DN1 D1_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMPU1 BOT1 UP1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+XMPD1 BOT1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+
+* bit 0
+XMUA0 UP0 D0_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XMUC0 UP0 PHD US0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUD0 US0 D0_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA0 DS0 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB0 DN0 D0_A DS0 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC0 DN0 D0_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMPU0 BOT0 UP0 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+XMPD0 BOT0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+
+* dummy
+* One NOR input sits on VSS so that the dummy pull-down turns on with the bit pull-downs.
+XMDAD DSD PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
+XMDBD DND VSS DSD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
+XMDCD DND VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMPDD BOTD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+
+.ends lsar_dac

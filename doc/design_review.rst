@@ -1,0 +1,94 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding below gives the failing case, its severity, the fix that the
+plan now carries and the bench or run that covers it. Where the covering run
+has been made, its result is in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input pair's kickback (10 to 20 fC) moves a 2.7 pF TOP by 4 to 8 mV
+       but the 20 pF reservoir by under 1 mV, a systematic offset of 3 to 6 mV
+       at fast_hot.
+     - serious
+     - The comparator's negative input is a replica plate REFN of Ctot plus the
+       TOP parasitic, reset through a gate matched to TOP's, so kickback and
+       injection are common mode.
+     - comparator bench (comparator_offset) at every corner with REFN, and
+       dc_levels (conversion)
+   * - R2
+     - Parking the DAC at ground in cycle 11 drives the floating TOP to
+       -0.25 V, and the next tracking start to 2.07 V, so the top-plate gate
+       and comparator input see 2.23 V at fast_hot.
+     - serious
+     - Park at code 128 in cycle 11 and in power-down. At tracking start PHT
+       rises first, then PHD falls, then PHS rises.
+     - stress bench (thin_oxide_stress) with TOP's extremes against VSS and
+       AVDD
+   * - R3
+     - The charger's gate is tied to BOOT while tracking and reaches 3.0 V, but
+       its pull-down could be a 1.8 V device.
+     - serious
+     - BOOT, the switch gate line and the charger's gate are named, and every
+       device on them is g5v0d10v5.
+     - stress bench (thin_oxide_stress), and the planted fault that draws the
+       pull-down thin
+   * - R4
+     - Reading the held sample on TOP at a fixed code swings TOP by 1.17 V, so
+       comparator gate capacitance and junction leakage vary with the input and
+       give about -50 dBc from a good sampler.
+     - serious
+     - The sampler bench sets the code nearest each sample and reads
+       code x VREF/256 - (TOP - REFN)/k, so TOP stays within about 1 LSB of REFN.
+     - sampler bench (sampler_thd)
+   * - R5
+     - Pull-downs switching before pull-ups at the first decision leave the MSB
+       plate floating while 128 units drop, so TOP dips to -0.21 V.
+     - serious
+     - Every driver transition of one step happens within 0.5 ns, the MSB
+       pull-up at PHD rise included.
+     - stress bench (thin_oxide_stress and TOP's extremes)
+   * - R6
+     - About 50 standard cells on AVDD leak 0.27 uA at fast_hot, and a supply
+       header would let the controls collapse and turn on the pfet segments and
+       the VREF pull-ups.
+     - serious
+     - No standard cells on AVDD, hand-written gates with L of at least
+       0.35 um in leakage paths, no header, and every switch control forced to
+       its park state by PD_A.
+     - powerdown bench (powerdown_current) at every corner
+   * - R7
+     - The DC budget had no share for the comparator's random offset, so at
+       sigma = 2 mV about 29% of draws put a level 2 LSB off.
+     - serious
+     - Sigma of at most 1.3 mV from the pair and latch areas, and systematic
+       shares within 2.4 mV.
+     - comparator bench with ten seeds at every corner, and ``make
+       offset-seeds`` (dc_levels with the same seeds, recorded)
+   * - R8
+     - The nfet_01v8_lvt pair would have 2.44 mV of sigma at 10 um2.
+     - moderate
+     - Regular nfet_01v8 only, with about 0.1 V of overdrive at 0.74 V at
+       slow_cold.
+     - comparator bench at slow_cold
+   * - R9
+     - DVDD logic driving AVDD gates with AVDD 0.36 V higher leaks micro-amps
+       per receiver.
+     - moderate
+     - AVDD and DVDD are one rail joined outside the macro within 50 mV.
+     - ports table, no separate row
+   * - R10
+     - With the first sizes Ron x C reaches 2.3 ns at 0.6 V and 3.5 ns at 0.9 V
+       at slow_cold.
+     - moderate
+     - Segments are sized so that Ron x C stays below 2 ns.
+     - sampler bench's Ron sweep (ron_c_max_ns) and sampler_thd

@@ -1,0 +1,15 @@
+# DAC and reservoir design failures
+
+The DAC drives each bottom plate from a NAND and a NOR pre-driver into a PMOS pull-up to VREF and an NMOS pull-down to VSS. TOP and REFN are reset to the reservoir through matched transmission gates. The failures below were met while sizing these blocks, and each paragraph gives the cause and the fix.
+
+## Reset and join switches at 0.9 V
+
+With regular devices the reset gate was almost off at slow_cold. At VCM = 0.9 V and AVDD = 1.62 V both devices sit near threshold, and a 1 um / 1 um gate measured 72 kohm to 1.2 Mohm over 0.75 to 1.05 V. A 12 um / 20 um regular gate still gave 2.1 to 75 kohm, far from the 1.3 kohm spread that -60 dBc allows. The join switch had the same cause, and with a regular PMOS the two reservoir halves were still 33 mV apart at the end of a conversion. We changed both to low-threshold devices. The reset gate is nfet_01v8_lvt 12/0.15 with pfet_01v8_lvt 20/0.35 and measures 0.40 to 1.19 kohm at slow_cold, a spread of 0.79 kohm. The join switch is a pfet_01v8_lvt 20/0.35 with a regular NMOS beside it, and it settles to 0.1 mV in 38 ns. The regular NMOS is kept because it holds 1.2 V in power-down, where a low-threshold one would leak.
+
+## Driver skew with slow input edges
+
+With 2 ns input edges the first pre-drivers spread their outputs over 0.6 ns at slow_cold. A rising input is detected by an NMOS near 0.73 V, but a falling input only once it drops below AVDD minus the 1.03 V threshold of the L = 0.35 um PMOS, which is 0.37 ns later. At PHD rise this turned the MSB pull-up on 0.58 ns before the other pull-downs. Making the pull-down enable locally from PHD did not help (0.59 ns), so PHD_B is used as it comes. The fix is in the pre-driver sizes. The NMOS are minimum width with L = 1 um and the PMOS are four times (NAND) and eight times (NOR) wider, so the NMOS-started edges are delayed until they meet the PMOS-started ones. The spread is now 0.47 ns at the AVDD/2 crossing of the driver gates and 0.37 ns at the output device thresholds.
+
+## Plate slew imbalance
+
+At slow_cold a pull-up with 1.2 V of gate drive carries 17 times less current per um than a pull-down. Even with the drivers switching together, the falling plates then moved within 1 ns while the rising ones took 6 to 9 ns, and TOP fell to 0.10 V on the 127 to 128 step. We doubled the pull-ups (12.8 um on the MSB) and cut the pull-downs to about 1/16 of their W/L, which gives 0.88 kohm and 1.1 kohm on the MSB. TOP now stays above 0.43 V at slow_cold. At fast_hot the pull-ups are the stronger ones, and TOP still dips to 0.16 V on that step with VCM at 0.9 V.
