@@ -1,0 +1,61 @@
+# Comparator
+
+lsar_comp is a StrongARM latch followed by a NAND set-reset latch. While CKC is low, four pfet_01v8 switches hold the input-pair drains (fp, fn) and the latch nodes (lp, ln) at AVDD and the tail is off. When CKC rises the tail turns on, the input pair discharges fp and fn, and the cross-coupled pair regenerates once the latch NMOS turn on. The side of the larger input falls, so lp falls when INP is above INN and sets OUTP. Both latch nodes return high in reset and the set-reset latch holds the decision until the next evaluation. No current flows after a decision or in reset, apart from the tail node charging through the input pair (about 20 nA at the end of a 208 ns reset, falling as 1/t).
+
+Each latch node reaches its NAND gate through two minimum inverters. Both inverters are in the same state at the start of every evaluation, so lp and ln see equal loads whatever the held decision is.
+
+| Device | Type | W/L (um) | Reason |
+|---|---|---|---|
+| input pair | nfet_01v8 | 24/1 | W·L of 24 um² gives 1.0 mV pair sigma. gm/ID is 16 at VGS 0.75 V at slow_cold |
+| tail | nfet_01v8 | 4/0.5 | under 0.1 V drop early in evaluation, 9 pA/um leakage at fast_hot |
+| latch NMOS | nfet_01v8 | 2/0.5 | W·L of 1 um², refers about 0.35 mV sigma to the input |
+| latch PMOS | pfet_01v8 | 2/0.5 | W·L of 1 um², regenerates late and refers under 0.05 mV |
+| reset | pfet_01v8 | 1/0.35 | small load on the internal nodes, low leakage |
+| inverters | nfet_01v8, pfet_01v8 | 0.42/0.35, 0.84/0.35 | minimum load on lp and ln |
+| NAND gates | nfet_01v8, pfet_01v8 | 1/0.35 | drive one sky130_fd_sc_hd__buf_2 each |
+
+## Results
+
+All figures are from the schematic with junction areas, run in scratch testbenches. Each input is loaded by 2.7 pF to VSS and driven from the common-mode source through 10 kΩ (1 MΩ and 1 GΩ for kickback), and each output drives one buf_2. CKC has 0.2 ns edges and a 416.67 ns period.
+
+The decision time runs from CKC crossing AVDD/2 to the toggling output crossing AVDD/2. The sign of the input alternates every cycle, so every decision overturns the previous one. The table gives the worst of both signs.
+
+| Corner | VCM (V) | 1 mV (ns) | 10 mV (ns) | 100 mV (ns) |
+|---|---|---|---|---|
+| typical | 0.74 | 2.2 | 1.9 | 1.5 |
+| typical | 0.90 | 1.5 | 1.2 | 1.1 |
+| typical | 1.06 | 1.5 | 1.1 | 1.0 |
+| slow_cold | 0.74 | 3.1 | 2.9 | 1.9 |
+| slow_cold | 0.90 | 1.9 | 1.5 | 1.3 |
+| slow_cold | 1.06 | 1.8 | 1.3 | 1.2 |
+| fast_hot | 0.74 | 1.8 | 1.6 | 1.3 |
+| fast_hot | 0.90 | 1.3 | 1.1 | 1.0 |
+| fast_hot | 1.06 | 1.2 | 1.0 | 0.9 |
+
+The limit is 50 ns at 1 mV at slow_cold. A 1 mV decision that follows a 1.2 V input of the other sign is also correct at slow_cold and fast_hot. At ff 105 C with AVDD 1.62 V and at ss -40 C with AVDD 1.98 V the slowest 1 mV decision is 2.2 ns and 2.9 ns.
+
+The offset is measured with a staircase ramp of the differential input at VCM 0.9 V, one decision per 0.2 mV step from -8 to +8 mV and back. The flip point of each direction is the midpoint of the two steps around the change, and the offset is the mean of both. Without mismatch the offset is below 0.05 mV at every corner and at VCM 0.74, 0.9 and 1.06 V (0.05 mV steps), and the hysteresis is within one step. The mismatch runs use the kit's tt_mm, ss_mm and ff_mm sections with `.option seed`.
+
+| Seed | typical (mV) | slow_cold (mV) | fast_hot (mV) |
+|---|---|---|---|
+| 1 | +0.3 | +0.5 | +0.3 |
+| 2 | +1.3 | +1.3 | +1.5 |
+| 3 | +1.0 | +1.1 | +1.1 |
+| 4 | +1.7 | +1.7 | +1.5 |
+| 5 | -1.3 | -1.3 | -1.3 |
+| 6 | +0.9 | +1.1 | +0.9 |
+| 7 | -1.1 | -1.1 | -1.3 |
+| 8 | -0.3 | -0.3 | -0.3 |
+| 9 | +0.5 | +0.6 | +0.5 |
+| 10 | -0.1 | -0.1 | -0.1 |
+| sample sigma | 0.99 | 1.02 | 1.03 |
+
+A fit of the typical offsets to the drawn threshold differences gives 0.96 times the input pair, 0.06 times the latch NMOS and 0.005 times the latch PMOS, which predicts a sigma of 1.02 mV. The specification's limit is ±6 mV.
+
+Kickback moves both inputs down together by 25 mV at typical (21 mV at slow_cold, 29 mV at fast_hot), about 67 fC per input. Most of it comes from the tail node, which floats up to VCM minus a threshold during reset and is pulled to VSS when CKC rises. The kick is common mode only while TOP and REFN have equal capacitance, so a 1 % difference between them leaves 0.25 mV. The differential kick at the decision instant is below 0.03 mV for a 1 mV input. With floating inputs the residual at the next decision is below 0.01 mV, also after a 100 mV input.
+
+At typical a decision takes 0.55 to 0.59 pJ from AVDD at VCM 0.9 V (0.48 pJ at 0.74 V, 0.70 pJ at 1.06 V), and CKC is loaded by 38 fC, 0.07 pJ from the phase generator. At 1.6 M decisions per second this is 1.0 uW at VCM 0.9 V. Noise has not been estimated yet.
+
+## Design failures
+
+**Memory of the previous decision.** In the first cut the NAND gates took lp and ln directly. The NAND whose output is low has its series NMOS on, so the latch node on that side carries a larger gate capacitance and falls more slowly. The comparator then kept its previous decision for ±1 mV inputs and overturned it only at ±10 mV. We placed two minimum inverters between each latch node and its NAND input. Both start every evaluation in the same state, and the 1 mV decisions now alternate correctly at every corner.
