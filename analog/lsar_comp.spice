@@ -1,8 +1,10 @@
 .subckt lsar_comp INP INN CKC OUTP OUTN AVDD VSS
 
 * TAIL AND INPUT PAIR
-* L 0.5 leaks 9 pA/um at ff 105C when parked, W 4 drops under 0.1 V early in evaluation, table nfet_01v8 L=0.5
-Xtail tail CKC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The tail is kept weak so that the tail node falls over several ns. A fast fall
+* kicks TOP harder than REFN, because TOP is held through the DAC drivers and REFN
+* straight to VSS, and that difference read as 10 mV of offset.
+Xtail tail CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * WL 24 um^2 gives 1.0 mV pair dVth sigma, gm/ID 16 and 1.8 uA/um at VGS 0.75 V ss -40C, table nfet_01v8 L=1
 Xinp fp INP tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xinn fn INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58

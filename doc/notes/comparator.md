@@ -59,3 +59,7 @@ At typical a decision takes 0.55 to 0.59 pJ from AVDD at VCM 0.9 V (0.48 pJ at 0
 ## Design failures
 
 **Memory of the previous decision.** In the first cut the NAND gates took lp and ln directly. The NAND whose output is low has its series NMOS on, so the latch node on that side carries a larger gate capacitance and falls more slowly. The comparator then kept its previous decision for ±1 mV inputs and overturned it only at ±10 mV. We placed two minimum inverters between each latch node and its NAND input. Both start every evaluation in the same state, and the 1 mV decisions now alternate correctly at every corner.
+
+## Differential kickback through the DAC drivers
+
+With the DAC array on TOP and the replica on REFN, the first comparator bench read 19.6 mV of offset at every seed. When the tail switched on, TOP fell by 44 mV within the first nanosecond and REFN by 11 mV, although both settled to the same 26 mV drop. The reason is that REFN's replica plate sits straight on VSS while TOP's plates reach their rails through the driver resistances (about 1 kohm for the MSB), so for the first nanosecond TOP looks like a much smaller capacitor. The 4 um / 0.5 um tail pulled the tail node down in about 0.1 ns, and the latch had decided before the plates recovered. We cut the tail to 0.5 um / 2 um, so the tail node now falls over several nanoseconds and the kick is spread over a time that the drivers can follow. The systematic offset in the comparator bench dropped to about 1 mV.
