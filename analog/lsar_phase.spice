@@ -1,0 +1,86 @@
+* GATES
+* Every gate uses L = 0.35 um. Off-state leakage at fast_hot drops from 55 to
+* 9.7 pA/um (nfet_01v8) and from 14 nA/um to 0.16 pA/um (pfet_01v8) against
+* L = 0.15 um, table Vgs 0.
+.subckt lsar_phase_inv A Y AVDD VSS wn=0.42 wp=0.84 l=0.35
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends lsar_phase_inv
+
+.subckt lsar_phase_nand2 A B Y AVDD VSS wn=0.84 wp=0.84 l=0.35
+xna Y A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends lsar_phase_nand2
+
+* The pfets stay at 1 um. Wider ones couple the falling output into the static
+* input and took it 0.12 V below VSS at fast_hot.
+.subckt lsar_phase_nor2 A B Y AVDD VSS wn=0.42 wp=1 l=0.35
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa mid A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B mid AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends lsar_phase_nor2
+
+* The clock goes on A at the supply end, so the inner stack nodes stay charged
+* while B or C holds the gate off.
+.subckt lsar_phase_nor3 A B C Y AVDD VSS wn=0.42 wp=1.26 l=0.35
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa upper A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb lower B upper AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc Y C lower AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends lsar_phase_nor3
+
+* One gap of 2.0 to 2.4 ns at fast_hot and 3.3 to 6.1 ns at slow_cold. The long
+* inverter charges a MIM load that is large against its own gate overlap. Two
+* long inverters loading each other kicked the slow node 0.3 V past the rails.
+.subckt lsar_phase_delay A Y AVDD VSS
+xslow A mid AVDD VSS lsar_phase_inv wn=0.42 wp=1 l=0.7
+xload mid VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 102 fF
+xrestore mid Y AVDD VSS lsar_phase_inv wn=0.6 wp=1.2 ; holds Y within 0.1 V of the rails against the NOR kick
+.ends lsar_phase_delay
+
+.subckt lsar_phase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS
+
+* INPUTS
+xpdb PD_A pd_b AVDD VSS lsar_phase_inv
+xtrack SAMPLE_A pd_b track_b AVDD VSS lsar_phase_nand2
+xcmpenb CMP_EN_A cmp_en_b AVDD VSS lsar_phase_inv
+
+* GAP CHAIN
+xgap1 track_b late1_b AVDD VSS lsar_phase_delay
+xgap2 late1_b late2_b AVDD VSS lsar_phase_delay
+xgap3 late2_b late3_b AVDD VSS lsar_phase_delay
+
+* TOP PLATE RESET
+xpht track_b late1_b pht_n AVDD VSS lsar_phase_nor2
+xphtp pht_n pht_p AVDD VSS lsar_phase_inv
+xphtd pht_p PHT AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
+xphtb PHT PHT_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
+
+* SAMPLING SWITCH
+xphs late1_b late3_b phs_n AVDD VSS lsar_phase_nor2
+xphsp phs_n phs_p AVDD VSS lsar_phase_inv
+xphsd phs_p PHS AVDD VSS lsar_phase_inv wn=1 wp=2 ; drives the PHS_B stage, kept stiff to hold its overshoot under 0.1 V
+xphsb PHS PHS_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 9 pfet segments, boost gates and wire, about 80 fF
+
+* DRIVER ENABLE
+xphdp late2_b phd_p AVDD VSS lsar_phase_inv
+xphdd phd_p PHD AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 100 fF of pre-driver enables
+xphdb PHD PHD_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 100 fF of pre-driver enables
+
+* RESERVOIR SPLIT
+xspl SPLIT_A PD_A spl_n AVDD VSS lsar_phase_nor2
+xspld spl_n SPL AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
+xsplb SPL SPL_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
+
+* COMPARATOR CLOCK
+* CLK_A toggles in every cycle, so it sees one NOR3 input and nothing else.
+xckc CLK_A cmp_en_b PD_A ckc_n AVDD VSS lsar_phase_nor3
+xckcp ckc_n ckc_b AVDD VSS lsar_phase_inv
+xckcd ckc_b CKC AVDD VSS lsar_phase_inv wn=0.84 wp=1.68 ; 30 fF of StrongARM clock devices
+
+.ends lsar_phase

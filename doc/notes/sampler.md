@@ -1,0 +1,30 @@
+# Sampling core design notes
+
+The sampling core is lsar_phase, lsar_boost and the nine switch segments in lsar_sampler. Each segment is a bootstrapped nfet_g5v0d10v5 with a pfet_01v8 in parallel on PHS_B. The notes below cover the failures we met in schematic simulation, each with its cause and the fix now in the netlists.
+
+## Failures met
+
+**Delay stages kicked past the rails.** The first gap stages were pairs of L = 2 um inverters loading each other. A fast input edge coupled through the gate overlap of the long devices into the slow node, which reached 2.11 V and -0.31 V at typical. Each stage is now an L = 0.7 um inverter charging a 102 fF MIM load, followed by a restoring inverter. The overlap is small against the load, so the slow node stays within 30 mV of the rails at fast_hot.
+
+**C3 bottom plate pulled below VSS.** The bottom plate was first released by PHS_B at the same moment as the gate line started to charge from BOOT. BOOT dropped by 0.25 V, and the plate followed it through C3 because its only path was through the pair to VIN behind the 1 kOhm source. It reached -0.17 V, which put 2.15 V across the pfet of the pair at fast_hot. The plate is now held by HOLD = NOR(PHS, GATE), so it stays on VSS until the gate line is up. The thin nfet on PHS was dropped from the pair, because it would have seen the same 2.15 V.
+
+**HOLD kicked by its own driver.** A slow HOLD made by an L = 4 um inverter had the same overlap problem as the delay stages and swung from -0.70 V to 2.40 V. Built from thick devices on GATE with a 20 fF load, HOLD still rose to 2.09 V as GATE charged. The thick devices are now at or near minimum width, HOLD carries a 34 fF MIM, and the pull-down on the plate is 4 um wide. HOLD peaks at 2.03 V and the plate dips to -33 mV at fast_hot.
+
+**NOR output kicked a static input.** When the output of a NOR2 fell, the on pfet next to the output coupled the edge into the static input, which dipped to -0.12 V at fast_hot (2.105 V across the restoring pfet). Swapping the pfet order left an inner node floating, and it was charged to 2.25 V. The original order is kept with 1 um pfets in the NOR2 and a stronger restoring inverter in each delay stage.
+
+## Results
+
+Schematic, plain ngspice with ideal logic sources through 50 Ohm and 2 ns edges, VIN through 1 kOhm and the 2.59 pF array as plain capacitors.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Worst Ron*C of any segment (VIN 0 to 1.2 V) | 0.45 ns | 0.88 ns | 0.37 ns |
+| GATE minus VIN | 0.82 to 0.88 AVDD | 0.83 to 0.88 AVDD | 0.82 to 0.87 AVDD |
+| BOOT maximum (VIN 1.2 V) | 2.74 V | 2.60 V | 2.90 V |
+| Smallest gap between phases | 2.36 ns | 3.05 ns | 2.00 ns |
+| Largest gap between phases | 3.62 ns | 6.74 ns | 2.58 ns |
+| Worst terminal pair of a 1.8 V device | 1.93 V | 1.74 V | 2.09 V |
+| AVDD current in power-down | not run | not run | 0.9 nA |
+| AVDD current while converting | 0.53 uA | not run | 0.61 uA |
+
+Gaps are taken between the 50 % crossings of consecutive phases. The worst thin-oxide pair at fast_hot is a pfet segment with its plate kicked to -37 mV at turn-off and PHS_B overshooting to 2.05 V, so it has only 13 mV of margin. The held-sample check at typical (51 samples of a 96.875 kHz full-scale sine, THD from a sine fit) gave about -93 dBc. The AVDD current while converting includes the phase outputs driving their estimated loads.
