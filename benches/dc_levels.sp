@@ -34,7 +34,7 @@ meas tran q2v find v(q2) at=$&t_read
 meas tran q1v find v(q1) at=$&t_read
 meas tran q0v find v(q0) at=$&t_read
 let code = floor((128*q7v + 64*q6v + 32*q5v + 16*q4v + 8*q3v + 4*q2v + 2*q1v + q0v) / half / 2 + 0.5)
-let level = v(level_node)[0]
+let level = floor(v(level_node)[0] + 0.5)
 let error = abs(code - level)
 echo "code = $&code"
 echo "max_error_lsb = $&error"
