@@ -25,4 +25,4 @@ adac [l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_pda l_split l_cmp_en l_sample]
 + [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d pda_d split_d cmp_en_d sample_d] lsar_out_bridge
 adata [l_ready l_q7 l_q6 l_q5 l_q4 l_q3 l_q2 l_q1 l_q0]
 + [ready q7 q6 q5 q4 q3 q2 q1 q0] lsar_out_bridge
-.model lsar_out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model lsar_out_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p

@@ -110,10 +110,10 @@ def thin_devices(subckts, top):
     return found
 
 
-def worst_stress(names, data, devices):
-    """(worst voltage, device path) over every device's terminal pairs."""
+def device_stress(names, data, devices):
+    """(largest voltage, device path, time) of every device, largest first."""
     column = {name: index for index, name in enumerate(names)}
-    worst = (-1.0, None)
+    found = []
     for path, _model, nets in devices:
         columns = []
         for net in nets:
@@ -126,12 +126,17 @@ def worst_stress(names, data, devices):
         values = data[:, columns]
         if len(columns) < len(nets):
             values = np.column_stack([values, np.zeros(len(data))])
-        spread = float(np.max(values.max(axis=1) - values.min(axis=1)))
-        if spread > worst[0]:
-            worst = (spread, path)
-    if worst[1] is None:
+        spreads = values.max(axis=1) - values.min(axis=1)
+        index = int(np.argmax(spreads))
+        found.append((float(spreads[index]), path, float(data[index, 0])))
+    if not found:
         raise ValueError("no 1.8 V device found")
-    return worst
+    return sorted(found, key=lambda item: -item[0])
+
+
+def worst_stress(names, data, devices):
+    """(worst voltage, device path, time) over every device's terminal pairs."""
+    return device_stress(names, data, devices)[0]
 
 
 def node_range(names, data, net):
@@ -148,11 +153,13 @@ def main():
     subckts, top = parse_netlist(netlist)
     devices = thin_devices(subckts, top)
     names, data = read_raw(folder / "stress.raw")
-    worst, path = worst_stress(names, data, devices)
+    ranking = device_stress(names, data, devices)
+    worst = ranking[0][0]
     avdd = node_range(names, data, "avdd")[0]
     top_low, top_high = node_range(names, data, "xana.top")
     print(f"thin_devices = {len(devices)}")
-    print(f"worst device: {path}")
+    for voltage, path, time in ranking[:5]:
+        print(f"# {voltage:.3f} V across {path} at {time * 1e9:.2f} ns")
     print(f"max_thin_oxide_v = {worst:.4f}")
     print(f"top_min_v = {top_low:.4f}")
     print(f"top_max_v = {top_high:.4f}")

@@ -93,7 +93,7 @@ def stress_case(first, second):
     return names, data, devices
 
 
-@pytest.mark.parametrize("first, second, expected", [(2.0, 1.0, (2.0, "m1")), (1.0, 2.0, (2.0, "m2"))])
+@pytest.mark.parametrize("first, second, expected", [(2.0, 1.0, (2.0, "m1", 1.0)), (1.0, 2.0, (2.0, "m2", 0.0))])
 def test_worst_picks_larger_in_both_orders(first, second, expected):
     assert stress.worst_stress(*stress_case(first, second)) == pytest.approx(expected)
 
@@ -101,8 +101,8 @@ def test_worst_picks_larger_in_both_orders(first, second, expected):
 def test_worst_counts_negative_terminal():
     names = ["time", "v(g)", "v(d)"]
     data = np.array([[0, 0.0, 0.0], [1, 1.9, -0.3]])
-    worst, _ = stress.worst_stress(names, data, [("m", "nfet", ["d", "g", "0", "0"])])
-    assert worst == pytest.approx(2.2)
+    worst, _, time = stress.worst_stress(names, data, [("m", "nfet", ["d", "g", "0", "0"])])
+    assert (worst, time) == pytest.approx((2.2, 1.0))
 
 
 def test_missing_net_fails():
