@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 RTL := rtl/lsar_ctrl.sv rtl/lsar_ctrl_cosim.sv
@@ -40,7 +42,7 @@ signoff: setup
 
 # COMPARATOR SEEDS IN THE WHOLE CONVERTER
 offset-seeds: setup
-	$(PY) scripts/offset_seeds.py
+	signoff sim scripts/offset_seeds.toml dc_levels --out build/offset_seeds 2>&1 | tee doc/runs/offset_seeds.log
 
 clean:
 	rm -rf build

@@ -21,6 +21,9 @@ UNIT = 10.1e-15
 WEIGHTS = [128, 64, 32, 16, 8, 4, 2, 1, 1]
 # test current per unit capacitor, so every segment drops about the same
 RON_CURRENT_PER_UNIT = 50e-9
+MAX_STEP = 20e-9
+LOADS = ["lsar_analog", "lsar_dac", "lsar_vcm", "lsar_comp"]
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def harmonic_bins(points, bin_index, count=7):
@@ -45,6 +48,15 @@ def thd_db(samples, bin_index, count=7):
         raise ValueError("the tone is not coherent with the record")
     harmonics = sum(power[b] for b in harmonic_bins(len(values), bin_index, count))
     return 10 * np.log10(harmonics / power[bin_index])
+
+
+def held_values(codes, differences, references, gains):
+    """Held inputs from the codes, TOP - REFN at each code and the DAC gain k."""
+    gain = float(np.mean(gains))
+    if not np.isfinite(gain) or gain <= 0:
+        raise ValueError(f"DAC gain {gain} is not a positive number")
+    return gain, [code * reference / 256 - difference / gain for code, reference, difference in
+                  zip(codes, references, differences)]
 
 
 def edge(index):
@@ -84,10 +96,8 @@ def frame_waves(codes, vdd, start_edge=3):
         waves["split"].set(edge(base), 0)
         waves["sample"].set(edge(base), 1)
         waves["sample"].set(edge(base + 3), 0)
-        waves["cmp_en"].set(edge(base + 3), 1)
         put(code, edge(base + 3))
         put(stepped, edge(base + 4))
-        waves["cmp_en"].set(edge(base + 11), 0)
         waves["split"].set(edge(base + 11), 1)
         put(128, edge(base + 11))
         reads.append((edge(base + 3) + READ_AFTER, edge(base + 4) + READ_AFTER))
@@ -110,7 +120,10 @@ def deck(netlist_lines, sources, vin_source, extra, saves, stop, options, output
         "rvref vref_src vref 100",
         vin_source,
         "rvin vin_src vin 1k",
-        "vclk clk_src 0 pulse(0 {vdd} 10n 2n 2n 206.33n 416.667n)",
+        # The clock pin is held low and CMP_EN never rises, so the comparator
+        # stays in reset as it does at the sampling instant. The held value is
+        # read before it would fire, and the run is several times faster.
+        "vclk clk_src 0 0",
         "rclk clk_src clk 50",
         "vpdpin pd 0 0",
         "vstartpin start 0 0",
@@ -123,7 +136,7 @@ def deck(netlist_lines, sources, vin_source, extra, saves, stop, options, output
         "set num_threads=1",
         "set filetype=binary",
         "save " + " ".join(saves),
-        f"tran 0.5n {stop:.6e}",
+        f"tran 10n {stop:.6e} 0 {MAX_STEP:g}",
         f"write {output}",
         ".endc",
         ".end",
@@ -156,8 +169,11 @@ def main():
     root = pathlib.Path.cwd()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    # The sampling core comes from the sign-off netlist. The blocks that load it
+    # and the kit's buffers are read as schematics.
     netlist = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-               f".include {root}/analog/lsar_analog.spice"]
+               *(f".include {root}/analog/{block}.spice" for block in LOADS),
+               f".include {os.environ['PDK_ROOT']}/{STANDARD_CELLS}"]
     sys.path.insert(0, str(root / "benches"))
 
     # RON SWEEP
@@ -201,7 +217,7 @@ def main():
     sources, reads, stop = frame_waves(codes, vdd)
     vin_source = f"vvin vin_src 0 sin({0.5 * vref} {amplitude} {frequency} 0 0 {np.degrees(phase)})"
     saves = ["v(xana.top)", "v(xana.refn)", "v(vref)"]
-    options = "method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+    options = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
     names, data = run(deck(netlist, sources, vin_source, [], saves, stop, options, "sine.raw"),
                       folder, "sine")
     differences, gains, references = [], [], []
@@ -212,9 +228,7 @@ def main():
         differences.append(before)
         references.append(reference)
         gains.append((after - before) / ((stepped - code) * reference / 256))
-    gain = float(np.mean(gains))
-    held = [code * reference / 256 - difference / gain for (code, _), reference, difference in
-            zip(codes, references, differences)]
+    gain, held = held_values([code for code, _ in codes], differences, references, gains)
     print(f"top_gain = {gain:.4f}")
     print(f"thd_dbc = {thd_db(held, SINE_CYCLES):.2f}")
 
