@@ -7,12 +7,26 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd
 xp Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lsar_phase_inv
 
+* Every inner stack node carries a MIM load. Two inputs that switched together
+* kicked the bare node 0.48 V past AVDD at fast_hot.
 .subckt lsar_phase_nand2 A B Y AVDD VSS wn=0.84 wp=0.84 l=0.35
 xna Y A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb Y B AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmidcap mid VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
 .ends lsar_phase_nand2
+
+.subckt lsar_phase_nand3 A B C Y AVDD VSS wn=1.26 wp=0.84 l=0.35
+xna Y A upper VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb upper B lower VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc lower C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc Y C AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xuppercap upper VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
+xlowercap lower VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
+.ends lsar_phase_nand3
 
 * The pfets stay at 1 um. Wider ones couple the falling output into the static
 * input and took it 0.12 V below VSS at fast_hot.
@@ -21,6 +35,7 @@ xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} p
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa mid A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb Y B mid AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmidcap mid VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 102 fF, both inputs can rise together
 .ends lsar_phase_nor2
 
 * The clock goes on A at the supply end, so the inner stack nodes stay charged
@@ -32,6 +47,8 @@ xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} p
 xpa upper A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb lower B upper AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpc Y C lower AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xuppercap upper VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
+xlowercap lower VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
 .ends lsar_phase_nor3
 
 * One gap of 2.0 to 2.4 ns at fast_hot and 3.3 to 6.1 ns at slow_cold. The long
@@ -50,30 +67,50 @@ xpdb PD_A pd_b AVDD VSS lsar_phase_inv
 xtrack SAMPLE_A pd_b track_b AVDD VSS lsar_phase_nand2
 xcmpenb CMP_EN_A cmp_en_b AVDD VSS lsar_phase_inv
 
+* INPUT STAGE LOADS
+* The buffer edges couple through the gate overlap of the first stages and took
+* their outputs 0.2 V past the rails at fast_hot.
+xpdbcap pd_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF
+xtrackcap track_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcmpencap cmp_en_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsplcap spl_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xckccap ckc_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xphtcap pht_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * GAP CHAIN
+* Tracking starts with PHD falling one stage after SAMPLE_A and PHS rising two
+* stages after it. PHT is already high from the split, so a third stage would
+* leave 11 ns between SPL and PHD at slow_cold.
 xgap1 track_b late1_b AVDD VSS lsar_phase_delay
 xgap2 late1_b late2_b AVDD VSS lsar_phase_delay
-xgap3 late2_b late3_b AVDD VSS lsar_phase_delay
 
 * TOP PLATE RESET
-xpht track_b late1_b pht_n AVDD VSS lsar_phase_nor2
+* PHT is high while tracking and while the reservoir is split. The split is
+* taken through a delay stage as well, so PHT cannot dip low when SAMPLE_A rises
+* and SPLIT_A falls at the same edge.
+xsplgap spl_n spl_late_n AVDD VSS lsar_phase_delay
+xpht track_b spl_n spl_late_n pht_n AVDD VSS lsar_phase_nand3
 xphtp pht_n pht_p AVDD VSS lsar_phase_inv
 xphtd pht_p PHT AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
 xphtb PHT PHT_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
 
 * SAMPLING SWITCH
-xphs late1_b late3_b phs_n AVDD VSS lsar_phase_nor2
+xphs late1_b late2_b phs_n AVDD VSS lsar_phase_nor2
 xphsp phs_n phs_p AVDD VSS lsar_phase_inv
 xphsd phs_p PHS AVDD VSS lsar_phase_inv wn=1 wp=2 ; drives the PHS_B stage, kept stiff to hold its overshoot under 0.1 V
 xphsb PHS PHS_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 9 pfet segments, boost gates and wire, about 80 fF
 
 * DRIVER ENABLE
-xphdp late2_b phd_p AVDD VSS lsar_phase_inv
-xphdd phd_p PHD AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 100 fF of pre-driver enables
+* The pre-driver enables on PHD kick it when the code changes, because their
+* long channels follow the pre-driver nodes. A wide driver and a MIM load hold
+* the kick near 75 mV at fast_hot.
+xphdp late1_b late2_b phd_p AVDD VSS lsar_phase_nand2 wn=4 wp=4
+xphdd phd_p PHD AVDD VSS lsar_phase_inv wn=8 wp=16 ; 100 fF of pre-driver enables
+xphdcap PHD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF
 xphdb PHD PHD_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 100 fF of pre-driver enables
 
 * RESERVOIR SPLIT
-xspl SPLIT_A PD_A spl_n AVDD VSS lsar_phase_nor2
+xspl PD_A SPLIT_A spl_n AVDD VSS lsar_phase_nor2 ; SPLIT_A at the output end, so SPL falls without charging the stack node
 xspld spl_n SPL AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
 xsplb SPL SPL_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
 

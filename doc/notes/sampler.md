@@ -12,6 +12,14 @@ The sampling core is lsar_phase, lsar_boost and the nine switch segments in lsar
 
 **NOR output kicked a static input.** When the output of a NOR2 fell, the on pfet next to the output coupled the edge into the static input, which dipped to -0.12 V at fast_hot (2.105 V across the restoring pfet). Swapping the pfet order left an inner node floating, and it was charged to 2.25 V. The original order is kept with 1 um pfets in the NOR2 and a stronger restoring inverter in each delay stage.
 
+**Stack node kicked past AVDD.** In the NOR2 that makes SPL, SPLIT_A and PD_A rise together at power-up and whenever PD is asserted during a conversion. Both pfets turned off at once and their gates kicked the floating node between them 0.48 V above AVDD, which put 2.35 V across the output pfet at typical in the converter stress bench. We first tried a minimum keeper from each inner node to the far rail. It held the node there, and a falling input then kicked it 0.33 V below VSS against a pfet well on AVDD. Every inner stack node in lsar_phase now carries a MIM load instead (102 fF in the NOR2, 52 fF in the NOR3 and NANDs). SPLIT_A moved to the output end of its NOR2, so SPL still falls without charging that load.
+
+**First stages kicked by the input buffers.** The buffer edges coupled through the gate overlap of the first L = 0.35 um stages and took their outputs up to 0.22 V past the rails at fast_hot. A 20 fF MIM on each first-stage output (pd_b, track_b, cmp_en_b, spl_n, ckc_n and the PHT gate output) keeps them within 70 mV.
+
+**PHD kicked by the DAC pre-drivers.** The long-channel pre-driver enables on PHD follow their own stack nodes when the code changes, and they lifted PHD 0.32 V above AVDD at fast_hot. The PHD driver is now 8/16 um with a 206 fF MIM load, and the kick is 75 mV.
+
+**TOP and REFN floating while parked.** With PHT low in idle and in power-down, leakage took TOP and REFN to 0 V, and the first conversion after a long power-down started from a 0.65 V common mode. PHT is now high whenever the reservoir is split (cycle 11, idle and power-down), so both nodes sit on VCM, and it falls only at the sampling instant. It is made as track OR SPL OR a copy of SPL delayed by one gap stage, so that it cannot dip low when SAMPLE_A rises and SPLIT_A falls at the same edge. Because PHT no longer rises at tracking start, PHD now falls one stage after SAMPLE_A and PHS rises after two. With the old three stages the gap from SPL to PHD was 10.9 ns at slow_cold.
+
 ## Results
 
 Schematic, plain ngspice with ideal logic sources through 50 Ohm and 2 ns edges, VIN through 1 kOhm and the 2.59 pF array as plain capacitors.
@@ -28,3 +36,13 @@ Schematic, plain ngspice with ideal logic sources through 50 Ohm and 2 ns edges,
 | AVDD current while converting | 0.53 uA | not run | 0.61 uA |
 
 Gaps are taken between the 50 % crossings of consecutive phases. The worst thin-oxide pair at fast_hot is a pfet segment with its plate kicked to -37 mV at turn-off and PHS_B overshooting to 2.05 V, so it has only 13 mV of margin. The held-sample check at typical (51 samples of a 96.875 kHz full-scale sine, THD from a sine fit) gave about -93 dBc. The AVDD current while converting includes the phase outputs driving their estimated loads.
+
+The block figures above were taken before the stack loads, the PHD driver and the new PHT were added, and the block bench has not been re-run since. In the whole converter (stress bench, control logic cosimulated) the worst terminal pairs are now:
+
+| Group | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| lsar_phase | 1.88 V | 1.72 V | 2.07 V |
+| lsar_boost | 1.85 V | 1.65 V | 2.05 V |
+| Switch segments | 2.02 V | 1.81 V | 2.22 V |
+
+The fast_hot segment figure is the BOTD and BOT0 pfets at tracking start. After PHD falls, the slowly released DAC pull-downs inject charge into the tri-stated LSB plates and take them to -0.17 V before PHS rises, while PHS_B is still at AVDD. The phase gaps in the converter are 2.2 to 2.6 ns at fast_hot and 4.2 to 7.6 ns at slow_cold.
