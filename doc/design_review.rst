@@ -92,3 +92,54 @@ has been made, its result is in the results table of the README.
      - moderate
      - Segments are sized so that Ron x C stays below 2 ns.
      - sampler bench's Ron sweep (ron_c_max_ns) and sampler_thd
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found three more cases. Each was run on the
+schematic at the corner where it would show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold, with AVDD at 1.62 V and VCM at 0.9 V, regular devices in
+       the top-plate reset gate and the reservoir join switch sit near
+       threshold. A regular reset gate measured 2.1 to 75 kohm over 0.75 to
+       1.05 V while it carries the sampling current, far beyond the 1.3 kohm
+       of change that -60 dBc allows. Held for the plan.
+     - serious
+     - Low-threshold devices in the reset gates (0.40 to 1.19 kohm at
+       slow_cold) and in the join switch's PMOS. No net above AVDD is added.
+     - reset_gate bench (row reset_gate_spread, at most 1.3 kohm, every
+       corner), sampler bench (sampler_thd); the model takes the reset gate's
+       resistance when it is built
+   * - S2
+     - With START low after a conversion, the plan joined the reservoir, so
+       20 pF floated at 0.9 V and leaked away before the next START. Held for
+       the plan.
+     - serious
+     - Idle is the parked state of cycle 11. The control logic keeps
+       VCM_SPLIT high and the code at 128 whenever it is not converting, so
+       the reservoir is split and recharged.
+     - lsar_ctrl; the logic bench checks VCM_SPLIT and the code in idle when
+       it is built (listed as pending)
+   * - S3
+     - After a long power-down, floating TOP and REFN leak to 0 V if their
+       reset gates face the grounded half of the reservoir, and the first
+       common mode falls to about 0.65 V. Did not hold for this design, because
+       the reset gates face C_A, which sits on VREF while split. The wake bench
+       starts from the DC power-down state, which is the state after an
+       unlimited power-down, and gave V_s = 0.88 V and correct codes at
+       slow_cold before the fix.
+     - moderate
+     - PHT is held high whenever the reservoir is split (cycle 11, idle and
+       power-down), so TOP and REFN sit at VREF and the first V_s is 0.90 to
+       1.03 V whatever the power-down time.
+     - wake bench (row wake) at every corner
