@@ -294,109 +294,120 @@ XMRRN REFN PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 p
 XMRRP REFN PHT_B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to MRTP
 
 * BIT DRIVERS
-* NAND drives the pull-up gate and NOR the pull-down gate. The narrow L = 1 um NMOS delay the
-* edges an NMOS starts until they meet the edges a PMOS starts, which keeps the bits within 0.5 ns.
+* NAND drives the pull-up gate and NOR the pull-down gate. Only the MSB pull-up moves at PHD rise,
+* so only its PHD NMOS keeps L = 1 um to hold that edge back until the PMOS-started pull-downs meet it.
+* Every code input goes through a poly resistor that stretches the 0.1 ns logic edges to about 1 ns.
+* With the raw edges the gate charge of the input devices kicked UP, DN and the stack nodes up to
+* 0.5 V past the rails, because those nodes carry only a few fF.
 * bit 7
-XMUA7 UP7 D7_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ L 0.35 um for 0.004 nA/um off at ff 105C
+XRD7 D7_A DF7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.83 $ 5.8 kohm, about 0.5 ns with the bit 7 gates
+XMUA7 UP7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ L 0.35 um for 0.004 nA/um off at ff 105C
 XMUB7 UP7 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ 4x the NMOS so both edges of the gate match
-XMUC7 UP7 PHD US7 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ slowed to match the PMOS edges
-XMUD7 US7 D7_A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMDA7 DS7 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ series pair, 8x the NMOS
-XMDB7 DN7 D7_A DS7 AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
-XMDC7 DN7 D7_A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMUC7 UP7 PHD US7 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slowed to match the PMOS edges at PHD rise
+XMUD7 US7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ short to keep its channel charge off US
+XMDA7 DS7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ series pair, 8x the NMOS, code device on the AVDD side
+XMDB7 DN7 PHD_B DS7 AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMDC7 DN7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ short to keep its channel charge off DN
 XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMPU7 BOT7 UP7 VREF VREF sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ Ron 0.88 kohm at ss -40C, settles TOP to 1/4 LSB in 12.5 ns through the 100 ohm VREF source
 XMPD7 BOT7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Ron 1.1 kohm at ss -40C to match the pull-up, table nfet_01v8 L=0.15 gives 17x the pfet current
 
 * bit 6
-XMUA6 UP6 D6_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
+XRD6 D6_A DF6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.67 $ 12 kohm
+XMUA6 UP6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
 XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
-XMUC6 UP6 PHD US6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
-XMUD6 US6 D6_A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
-XMDA6 DS6 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
-XMDB6 DN6 D6_A DS6 AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
-XMDC6 DN6 D6_A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMUC6 UP6 PHD US6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD6 US6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMDA6 DS6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
+XMDB6 DN6 PHD_B DS6 AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
+XMDC6 DN6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
 XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
 XMPU6 BOT6 UP6 VREF VREF sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ half of bit 7
 XMPD6 BOT6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
 * bit 5
-XMUA5 UP5 D5_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
+XRD5 D5_A DF5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ 18 kohm
+XMUA5 UP5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
 XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
-XMUC5 UP5 PHD US5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
-XMUD5 US5 D5_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
-XMDA5 DS5 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
-XMDB5 DN5 D5_A DS5 AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
-XMDC5 DN5 D5_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMUC5 UP5 PHD US5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD5 US5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMDA5 DS5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
+XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
+XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
 XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
 XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
 XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
 * bit 4
-XMUA4 UP4 D4_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD4 D4_A DF4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ 37 kohm, about 0.5 ns with 14 fF of gates
+XMUA4 UP4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
 XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUC4 UP4 PHD US4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMUD4 US4 D4_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA4 DS4 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB4 DN4 D4_A DS4 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC4 DN4 D4_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUC4 UP4 PHD US4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD4 US4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA4 DS4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB4 DN4 PHD_B DS4 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC4 DN4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMPU4 BOT4 UP4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of bit 5
 XMPD4 BOT4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
 * bit 3
-XMUA3 UP3 D3_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD3 D3_A DF3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
+XMUA3 UP3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
 XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUC3 UP3 PHD US3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMUD3 US3 D3_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA3 DS3 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB3 DN3 D3_A DS3 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC3 DN3 D3_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUC3 UP3 PHD US3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD3 US3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA3 DS3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB3 DN3 PHD_B DS3 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC3 DN3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMPU3 BOT3 UP3 VREF VREF sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of bit 4
 XMPD3 BOT3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/16 of the pull-up in W/L
 
 * bit 2
-XMUA2 UP2 D2_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD2 D2_A DF2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
+XMUA2 UP2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
 XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUC2 UP2 PHD US2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMUD2 US2 D2_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA2 DS2 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB2 DN2 D2_A DS2 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC2 DN2 D2_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUC2 UP2 PHD US2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD2 US2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA2 DS2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB2 DN2 PHD_B DS2 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC2 DN2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMPU2 BOT2 UP2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD2 BOT2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
 * bit 1
-XMUA1 UP1 D1_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD1 D1_A DF1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
+XMUA1 UP1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
 XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUC1 UP1 PHD US1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMUD1 US1 D1_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA1 DS1 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB1 DN1 D1_A DS1 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC1 DN1 D1_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUC1 UP1 PHD US1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD1 US1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA1 DS1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB1 DN1 PHD_B DS1 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC1 DN1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMPU1 BOT1 UP1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD1 BOT1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
 * bit 0
-XMUA0 UP0 D0_A AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD0 D0_A DF0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
+XMUA0 UP0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
 XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUC0 UP0 PHD US0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMUD0 US0 D0_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA0 DS0 PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB0 DN0 D0_A DS0 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC0 DN0 D0_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMUC0 UP0 PHD US0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
+XMUD0 US0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDA0 DS0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDB0 DN0 PHD_B DS0 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
+XMDC0 DN0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMPU0 BOT0 UP0 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD0 BOT0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
 * dummy
 * One NOR input sits on VSS so that the dummy pull-down turns on with the bit pull-downs.
-XMDAD DSD PHD_B AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
-XMDBD DND VSS DSD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
-XMDCD DND VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMDAD DSD VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
+XMDBD DND PHD_B DSD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
+XMDCD DND VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMPDD BOTD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 

@@ -13,3 +13,15 @@ With 2 ns input edges the first pre-drivers spread their outputs over 0.6 ns at 
 ## Plate slew imbalance
 
 At slow_cold a pull-up with 1.2 V of gate drive carries 17 times less current per um than a pull-down. Even with the drivers switching together, the falling plates then moved within 1 ns while the rising ones took 6 to 9 ns, and TOP fell to 0.10 V on the 127 to 128 step. We doubled the pull-ups (12.8 um on the MSB) and cut the pull-downs to about 1/16 of their W/L, which gives 0.88 kohm and 1.1 kohm on the MSB. TOP now stays above 0.43 V at slow_cold. At fast_hot the pull-ups are the stronger ones, and TOP still dips to 0.16 V on that step with VCM at 0.9 V.
+
+## Pre-driver nodes pushed past the rails
+
+In the full converter the code inputs arrive from sky130_fd_sc_hd buffers with 0.1 ns edges, not the 2 ns edges the pre-drivers were sized with. The gate charge of the input devices then landed on UP, DN and the stack nodes, which carry only a few fF. DN fell to -0.47 V and the NAND stack node rose to 2.44 V at fast_hot, which put 2.45 V across the pre-driver devices. We placed a high-resistance poly resistor in every code input (37 kohm on bits 4 to 0, scaled down with the gate load on the upper bits) to stretch the edges to about 1 ns. The code-gated NMOS are now L = 0.15 um, which carries a seventh of the channel charge, and the code-gated NOR PMOS sits on the AVDD side, so DN only sees the quiet PHD_B device. The pre-driver nodes now stay between -0.16 V and 2.07 V at fast_hot.
+
+## PHD lifted by the NAND stacks
+
+Once the inputs were slowed, PHD still rose to 2.23 V at fast_hot when the code returned to 128. The L = 1 um PHD NMOS of seven bits coupled their rising UP nodes into PHD through the gate-to-channel capacitance. Only the MSB pull-up moves at PHD rise, so the other bits now use L = 0.15 um there, and PHD peaks at 2.01 V.
+
+## MSB pull-up early at PHD rise
+
+With the real phase generator PHD_B lags PHD, and the MSB pull-up switched 0.70 ns ahead of the pull-downs at slow_cold. We halved the width of the MSB PHD NMOS to 1.26 um, which brings the spread to 0.49 ns at slow_cold and 0.25 ns at fast_hot.
