@@ -286,6 +286,16 @@ CWBOT1 BOT1 VSS 5.4f
 CWBOT0 BOT0 VSS 5.2f
 CWBOTD BOTD VSS 5.2f
 
+* BOTTOM-PLATE BALLAST
+* The small plates float for about 2 ns between PHD falling and PHS rising,
+* and the turning-off pull-downs took BOT0 and BOTD to -0.24 V at fast_hot.
+* About 35 fF on each of them keeps the kick near -0.08 V. A bottom-plate load
+* does not enter the conversion, and the LSB segment still settles in under 1 ns.
+XCBD BOTD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCB0 BOT0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCB1 BOT1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCB2 BOT2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * RESET GATES
 * Low-threshold devices, because regular ones at VCM = 0.9 V reach 1.2 Mohm um at ss -40C.
 XMRTN TOP PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ with MRTP 0.40 to 1.19 kohm over 0.75 to 1.05 V at ss -40C
@@ -308,7 +318,7 @@ XMUD7 US7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 
 XMDA7 DS7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ series pair, 8x the NMOS, code device on the AVDD side
 XMDB7 DN7 PHD_B DS7 AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
 XMDC7 DN7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ short to keep its channel charge off DN
-XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1.0 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its channel charge at PHD rise took DN 0.14 V below VSS; it only sets the turn-off at tracking start
 XMPU7 BOT7 UP7 VREF VREF sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ Ron 0.88 kohm at ss -40C, settles TOP to 1/4 LSB in 12.5 ns through the 100 ohm VREF source
 XMPD7 BOT7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Ron 1.1 kohm at ss -40C to match the pull-up, table nfet_01v8 L=0.15 gives 17x the pfet current
 
@@ -321,7 +331,7 @@ XMUD6 US6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 
 XMDA6 DS6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
 XMDB6 DN6 PHD_B DS6 AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
 XMDC6 DN6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
-XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
+XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU6 BOT6 UP6 VREF VREF sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ half of bit 7
 XMPD6 BOT6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
@@ -334,7 +344,7 @@ XMUD5 US5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMDA5 DS5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
 XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
 XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
-XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
+XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
 XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
@@ -347,7 +357,7 @@ XMUD4 US4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMDA4 DS4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDB4 DN4 PHD_B DS4 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDC4 DN4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU4 BOT4 UP4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of bit 5
 XMPD4 BOT4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
@@ -360,7 +370,7 @@ XMUD3 US3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMDA3 DS3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDB3 DN3 PHD_B DS3 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDC3 DN3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU3 BOT3 UP3 VREF VREF sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of bit 4
 XMPD3 BOT3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/16 of the pull-up in W/L
 
@@ -373,7 +383,7 @@ XMUD2 US2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMDA2 DS2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDB2 DN2 PHD_B DS2 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDC2 DN2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU2 BOT2 UP2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD2 BOT2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
@@ -386,7 +396,7 @@ XMUD1 US1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMDA1 DS1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDB1 DN1 PHD_B DS1 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDC1 DN1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU1 BOT1 UP1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD1 BOT1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
@@ -399,7 +409,7 @@ XMUD0 US0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMDA0 DS0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDB0 DN0 PHD_B DS0 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
 XMDC0 DN0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
+XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU0 BOT0 UP0 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XMPD0 BOT0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
 
@@ -408,7 +418,7 @@ XMPD0 BOT0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 
 XMDAD DSD VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
 XMDBD DND PHD_B DSD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
 XMDCD DND VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
-XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPDD BOTD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 
 .ends lsar_dac

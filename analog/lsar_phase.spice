@@ -99,19 +99,31 @@ xphs late1_b late2_b phs_n AVDD VSS lsar_phase_nor2
 xphsp phs_n phs_p AVDD VSS lsar_phase_inv
 xphsd phs_p PHS AVDD VSS lsar_phase_inv wn=1 wp=2 ; drives the PHS_B stage, kept stiff to hold its overshoot under 0.1 V
 xphsb PHS PHS_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 9 pfet segments, boost gates and wire, about 80 fF
+xphsbcap PHS_B VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, the Miller bump of the PHS_B stage lifted the pfet segment gates 80 mV above AVDD
 
 * DRIVER ENABLE
 * The pre-driver enables on PHD kick it when the code changes, because their
 * long channels follow the pre-driver nodes. A wide driver and a MIM load hold
 * the kick near 75 mV at fast_hot.
 xphdp late1_b late2_b phd_p AVDD VSS lsar_phase_nand2 wn=4 wp=4
-xphdd phd_p PHD AVDD VSS lsar_phase_inv wn=8 wp=16 ; 100 fF of pre-driver enables
+* PHD falls through a narrow NMOS, because a fast fall coupled the MSB pull-up
+* gate 0.15 V below VSS through its wide PHD-gated PMOS. PHD_B carries the same
+* kind of load as PHD, so it gets the same kind of MIM with a wider driver.
+xphdd phd_p PHD AVDD VSS lsar_phase_inv wn=2 wp=16 ; 100 fF of pre-driver enables
 xphdcap PHD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF
-xphdb PHD PHD_B AVDD VSS lsar_phase_inv wn=1.5 wp=3 ; 100 fF of pre-driver enables
+xphdb PHD PHD_B AVDD VSS lsar_phase_inv wn=3 wp=6 ; 100 fF of pre-driver enables
+xphdbcap PHD_B VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 102 fF
 
 * RESERVOIR SPLIT
+* The split starts at once, but the join waits three gap stages, after PHS has
+* risen. TOP sits at VREF until then, and a join while the plates float between
+* PHD and PHS dragged them to -0.13 V at fast_hot through the array.
 xspl PD_A SPLIT_A spl_n AVDD VSS lsar_phase_nor2 ; SPLIT_A at the output end, so SPL falls without charging the stack node
-xspld spl_n SPL AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
+xsplgap2 spl_late_n spl_later_n AVDD VSS lsar_phase_delay
+xsplgap3 spl_later_n spl_last_n AVDD VSS lsar_phase_delay
+xsplj spl_n spl_last_n spl_p AVDD VSS lsar_phase_nand2
+xsplq spl_p spl_q AVDD VSS lsar_phase_inv
+xspld spl_q SPL AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
 xsplb SPL SPL_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
 
 * COMPARATOR CLOCK

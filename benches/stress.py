@@ -15,6 +15,10 @@ THIN_MODELS = {
     "sky130_fd_pr__pfet_01v8_hvt",
 }
 RAIL_MARGIN = 0.2
+# The cosimulated logic's outputs are not defined until its first evaluation,
+# so the operating point has every logic output low, a state the logic never
+# takes. The first clock edge is at 10 ns; the window starts there.
+START_TIME = 10e-9
 
 
 def read_raw(path):
@@ -153,12 +157,15 @@ def main():
     subckts, top = parse_netlist(netlist)
     devices = thin_devices(subckts, top)
     names, data = read_raw(folder / "stress.raw")
+    data = data[data[:, 0] >= START_TIME]
+    if len(data) == 0:
+        raise ValueError("the transient ends before the measurement window")
     ranking = device_stress(names, data, devices)
     worst = ranking[0][0]
     avdd = node_range(names, data, "avdd")[0]
     top_low, top_high = node_range(names, data, "xana.top")
     print(f"thin_devices = {len(devices)}")
-    for voltage, path, time in ranking[:5]:
+    for voltage, path, time in ranking[:10]:
         print(f"# {voltage:.3f} V across {path} at {time * 1e9:.2f} ns")
     print(f"max_thin_oxide_v = {worst:.4f}")
     print(f"top_min_v = {top_low:.4f}")

@@ -25,3 +25,11 @@ Once the inputs were slowed, PHD still rose to 2.23 V at fast_hot when the code 
 ## MSB pull-up early at PHD rise
 
 With the real phase generator PHD_B lags PHD, and the MSB pull-up switched 0.70 ns ahead of the pull-downs at slow_cold. We halved the width of the MSB PHD NMOS to 1.26 um, which brings the spread to 0.49 ns at slow_cold and 0.25 ns at fast_hot.
+
+## Pull-down gate below VSS at PHD rise
+
+The PHD_B-gated NMOS that pulls DN low while the drivers are off were L = 1 um. When PHD_B fell at the sampling instant their channel charge went into DN and took it 0.14 V below VSS before the PMOS pair pulled it up, which put 2.13 V across the NOR PMOS at fast_hot. These devices only set how fast the pull-downs turn off at tracking start, where the 0.5 ns rule does not apply, so they are now 0.42 um / 0.35 um with about a ninth of the channel charge.
+
+## Small plates below VSS at tracking start
+
+Between PHD falling and PHS rising the plates float for about 2 ns, and the turning-off pull-downs pushed BOT0 and BOTD to -0.24 V at fast_hot. A MIM of about 35 fF from each of BOTD, BOT0 and BOT1 to VSS (20 fF on BOT2) holds the kick near -0.08 V. A bottom-plate load does not enter the conversion, and the LSB segment still settles in under 1 ns.

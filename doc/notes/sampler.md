@@ -46,3 +46,15 @@ The block figures above were taken before the stack loads, the PHD driver and th
 | Switch segments | 2.02 V | 1.81 V | 2.22 V |
 
 The fast_hot segment figure is the BOTD and BOT0 pfets at tracking start. After PHD falls, the slowly released DAC pull-downs inject charge into the tri-stated LSB plates and take them to -0.17 V before PHS rises, while PHS_B is still at AVDD. The phase gaps in the converter are 2.2 to 2.6 ns at fast_hot and 4.2 to 7.6 ns at slow_cold.
+
+## Join while the plates float
+
+With PHT parked high, TOP sits at VREF until the reservoir joins, and the join first ran at the start of tracking, ahead of PHD falling. At fast_hot the join settles with a time constant of about 2.5 ns, so TOP was still falling when PHD released the plates, and the array dragged the floating plates to -0.13 V before PHS rose. The join now waits three gap stages after SPLIT_A falls, which is after PHS has risen and the plates are held by VIN. The split itself is still immediate.
+
+## PHS_B above AVDD
+
+The PHS_B stage's Miller bump lifted the pfet segment gates 80 mV above AVDD at the moment PHS rose, while the LSB plates were still slightly below VSS, which put 2.13 V across the LSB pfet segments at fast_hot. A 52 fF MIM on PHS_B halves the bump.
+
+## PHD edges and the pre-driver gates
+
+A fast PHD fall coupled the MSB pull-up gate 0.15 V below VSS through the wide PHD-gated PMOS of its NAND. PHD now falls through a narrow NMOS (its rise is unchanged), and PHD_B gets a 102 fF MIM and a wider driver, like PHD.
