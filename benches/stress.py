@@ -143,6 +143,14 @@ def worst_stress(names, data, devices):
     return device_stress(names, data, devices)[0]
 
 
+def window(data, start):
+    """The rows of a transient from time start on."""
+    kept = data[data[:, 0] >= start]
+    if len(kept) == 0:
+        raise ValueError("the transient ends before the measurement window")
+    return kept
+
+
 def node_range(names, data, net):
     key = f"v({net})"
     if key not in names:
@@ -157,9 +165,7 @@ def main():
     subckts, top = parse_netlist(netlist)
     devices = thin_devices(subckts, top)
     names, data = read_raw(folder / "stress.raw")
-    data = data[data[:, 0] >= START_TIME]
-    if len(data) == 0:
-        raise ValueError("the transient ends before the measurement window")
+    data = window(data, START_TIME)
     ranking = device_stress(names, data, devices)
     worst = ranking[0][0]
     avdd = node_range(names, data, "avdd")[0]

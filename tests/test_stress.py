@@ -116,3 +116,16 @@ def test_no_device_fails():
     names, data, _ = stress_case(1.0, 1.0)
     with pytest.raises(ValueError):
         stress.worst_stress(names, data, [])
+
+
+def test_window_drops_the_start():
+    names = ["time", "v(g)", "v(d)"]
+    data = np.array([[0.0, 2.5, 0.0], [20e-9, 1.8, 0.0], [30e-9, 0.0, 1.9]])
+    kept = stress.window(data, 10e-9)
+    worst, _, time = stress.worst_stress(names, kept, [("m", "nfet", ["d", "g", "0", "0"])])
+    assert (worst, time) == pytest.approx((1.9, 30e-9))
+
+
+def test_window_past_the_end_fails():
+    with pytest.raises(ValueError):
+        stress.window(np.array([[0.0, 1.0]]), 10e-9)
