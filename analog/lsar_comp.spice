@@ -9,6 +9,15 @@ Xtail tail CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58
 Xinp fp INP tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xinn fn INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* LOSING DRAIN BLEED
+* After the decision the losing drain is bled into the tail, so that the channel that
+* its input device still forms as the tail falls cannot lift it above AVDD. There is no
+* path to VSS here, because a clamp from tail to VSS held a half-reset latch node low
+* and drew 100 uA through the whole reset at slow_cold and VCM 1.06 V.
+* weak, well under the latch PMOS that holds the losing side high
+Xbfp fp lnb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbfn fn lpb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * REGENERATIVE LATCH
 * WL 1 um^2, its 5.8 mV pair dVth sigma refers to about 0.35 mV at the input
 Xnlp lp ln fp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,12 +26,41 @@ Xnln ln lp fn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 Xplp lp ln AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpln ln lp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* DRAIN RESET RELEASE
+* fp and fn are held at AVDD until the tail node has settled, because the input pair
+* draws 40 % of its new channel charge from its drains. Released at CKC rise, both
+* drains floated up to 0.44 V above AVDD at fast_hot.
+* L 0.35 for leakage
+Xdp1 ckb CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdn1 ckb CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 9 uA into 50 fF gives about 5 ns at typical, 3 ns at fast_hot and 10 ns at slow_cold, table pfet_01v8 L=1
+Xdp2 dly ckb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdn2 dly ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdc dly VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* NAND of CKC and dly, so the reset returns at once when CKC falls, L 0.35 for leakage
+Xgp1 rstb CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xgp2 rstb dly AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xgn1 rstb dly gs VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xgn2 gs CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives two reset gates, L 0.35 for leakage
+Xgp3 rst rstb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xgn3 rst rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The clock edges otherwise couple 0.15 V past the rails on these two small nodes.
+Xgcb rstb VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xgc rst VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * RESET
-* smallest load on the latch nodes, L 0.35 leaks 0.16 nA/um at ff 105C against 14 nA/um at L 0.15, table pfet_01v8
-Xrlp lp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrln ln CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum width, so the charge released at CKC rise lifts lp and ln by under 0.07 V, L 0.35 for leakage
+Xrlp lp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrln ln CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* evens lp and ln at reset start, so the rising latch node does not kick the other one past AVDD, W 0.84 holds lp within 0.08 V at fast_hot
+Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* holds the drains while the tail settles, minimum width for a small release step
+Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast pull-up at CKC fall against TOP steps through the 24 um drain overlap, L 0.35 for leakage
+Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * ISOLATION BUFFERS
 * Two inverters sit between the latch nodes and the set-reset latch. A NAND input tied
@@ -49,4 +87,10 @@ Xsn1 OUTN lnd AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 Xsn2 OUTN OUTP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsn3 OUTN lnd sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsn4 sn OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A flip turns off both NMOS of one stack, and the falling gate then pulled the stack node 0.3 V below VSS.
+Xscp sp VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xscn sn VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* The rising output otherwise couples the other one 0.15 V above AVDD in a flip at fast_hot.
+Xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

@@ -47,7 +47,33 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml`, the whole sign-off as CI runs it.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.2 dBc | -73.6 dBc | -92.3 dBc | met on the schematic, the extracted core is not drawn yet |
+| thin_oxide_stress (worst 1.8 V device) | 2.1 V | 1.98 V | 1.81 V | 2.09 V | met, with 10 mV of margin at fast_hot |
+| comparator_offset (ten seeds) | +-6 mV | -1.42 to 2.13 mV | -1.46 to 1.96 mV | -1.45 to 2.23 mV | met |
+| analog_power (AVDD plus VREF) | 10 uW | 5.71 uW | 5.58 uW (1) | 6.11 uW (1) | met at typical |
+| powerdown_current (AVDD plus VREF) | 0.5 uA | 2.9 nA | 2.8 nA | 6.0 nA | met |
+| powerdown_current_stretch | 20 nA, typical | 2.9 nA | | | met (stretch) |
+| wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.21 kohm | 0.79 kohm | 0.04 kohm | met |
+| model_sndr, model_thd_agreement | 45 dB, 3 dB | | | | not built, listed in signoff/pending |
+| logic and flow rows | | | | | not built, listed in signoff/pending |
+
+(1) The specification states power at typical only. The other corners come from `signoff sim signoff/lentil_sar.toml power --corner slow_cold,fast_hot`.
+
+The thin_oxide_stress figure at fast_hot comes from `signoff sim signoff/lentil_sar.toml stress --corner fast_hot` after the last comparator change. The stress bench judges every instant from the first clock edge at 10 ns on. Before that the cosimulated logic has not evaluated, and the operating point holds every logic output low, a state the logic never takes.
+
+Other figures of the same run:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| worst Ron x C of a segment, VIN 0 to 1.2 V (sampler bench) | 0.44 ns | 0.72 ns | 0.38 ns |
+| DAC gain k at TOP (sampler bench) | 0.961 | 0.967 | 0.952 |
+| TOP range during conversions and power-down (stress bench) | 0.44 to 1.23 V | 0.28 to 1.21 V | 0.34 to 1.26 V |
 
 ## Sign-off
 

@@ -7,14 +7,16 @@ Each latch node reaches its NAND gate through two minimum inverters. Both invert
 | Device | Type | W/L (um) | Reason |
 |---|---|---|---|
 | input pair | nfet_01v8 | 24/1 | W·L of 24 um² gives 1.0 mV pair sigma. gm/ID is 16 at VGS 0.75 V at slow_cold |
-| tail | nfet_01v8 | 4/0.5 | under 0.1 V drop early in evaluation, 9 pA/um leakage at fast_hot |
+| tail | nfet_01v8 | 0.5/2 | weak, so the tail falls over several ns and the kick on TOP and REFN stays common mode (see below) |
 | latch NMOS | nfet_01v8 | 2/0.5 | W·L of 1 um², refers about 0.35 mV sigma to the input |
 | latch PMOS | pfet_01v8 | 2/0.5 | W·L of 1 um², regenerates late and refers under 0.05 mV |
 | reset | pfet_01v8 | 1/0.35 | small load on the internal nodes, low leakage |
 | inverters | nfet_01v8, pfet_01v8 | 0.42/0.35, 0.84/0.35 | minimum load on lp and ln |
 | NAND gates | nfet_01v8, pfet_01v8 | 1/0.35 | drive one sky130_fd_sc_hd__buf_2 each |
 
-## Results
+## First-cut results
+
+These figures come from the first cut in block testbenches with plain 2.7 pF inputs, before the tail, drain hold and latch changes described below. The drain hold makes a 1 mV decision at slow_cold and 0.74 V take 24.7 ns and raises the energy to about 1.06 pJ. The converter benches in the README give the current offsets.
 
 All figures are from the schematic with junction areas, run in scratch testbenches. Each input is loaded by 2.7 pF to VSS and driven from the common-mode source through 10 kΩ (1 MΩ and 1 GΩ for kickback), and each output drives one buf_2. CKC has 0.2 ns edges and a 416.67 ns period.
 
@@ -59,6 +61,14 @@ At typical a decision takes 0.55 to 0.59 pJ from AVDD at VCM 0.9 V (0.48 pJ at 0
 ## Design failures
 
 **Memory of the previous decision.** In the first cut the NAND gates took lp and ln directly. The NAND whose output is low has its series NMOS on, so the latch node on that side carries a larger gate capacitance and falls more slowly. The comparator then kept its previous decision for ±1 mV inputs and overturned it only at ±10 mV. We placed two minimum inverters between each latch node and its NAND input. Both start every evaluation in the same state, and the 1 mV decisions now alternate correctly at every corner.
+
+**Input-pair drains above AVDD.** In the converter stress bench fn reached 2.42 V at fast_hot, and fp 2.37 V. With the weak tail, the input pair forms its channel after CKC has already released the drain reset, and the model draws 40 % of that channel charge from the drain. The floating drain then rose about 0.3 V above the 0.1 V step that the reset switch itself releases. The losing drain rose the same way after the decision, while the tail fell towards VSS. We now hold fp and fn with small reset switches on a delayed clock (rst) until the tail has settled, about 3 ns at fast_hot and 10 ns at slow_cold. A NAND of CKC and the delayed clock ends the hold, so the reset still comes back at once when CKC falls. After the decision the losing drain is bled into the tail through a weak switch on lpb or lnb, so it acts only once a latch node has fallen. A clamp from the tail to VSS on the same signals was tried and dropped, because at slow_cold and VCM 1.06 V it kept a half-reset latch node low through the whole reset and drew 100 uA. The hold makes a 1 mV decision at slow_cold and VCM 0.74 V take 24.7 ns, and it raises the energy per decision at typical and VCM 0.9 V from 0.57 pJ to about 1.06 pJ. Part of the increase is the tail current that flows through the drain reset switches during the hold, and part is the 50 fF delay capacitor.
+
+**Latch nodes kicked above AVDD at reset start.** When the reset turned on, the latch node that had fallen rose fast and coupled through the cross-coupled gates into the node that was still high, which reached 2.15 V at fast_hot. An NMOS switch on ckb now joins lp and ln during reset, so the high node discharges into the low one rather than overshooting. The lp and ln reset switches are at minimum width, which keeps their release step at CKC rise under 0.07 V.
+
+**Set-reset latch flips.** A flip of the set-reset latch showed two faults in the stress bench. The internal stack node of the NAND that turns off fell 0.3 V below VSS, and the output that stayed high was kicked 0.15 V above AVDD at fast_hot. Small MIM capacitors on both stack nodes (sp, sn) and on OUTP and OUTN hold these nodes within 0.1 V of the rails. The same kind of capacitor damps the rst and rstb nodes of the delayed clock.
+
+With these changes the worst comparator device in the stress bench sees 1.89 V at typical, 1.79 V at slow_cold and 2.08 V at fast_hot. What remains is lnb, which the fast rise of ln at reset start couples up to 0.1 V above AVDD at fast_hot and 0.17 V above it at slow_cold.
 
 ## Differential kickback through the DAC drivers
 
