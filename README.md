@@ -47,17 +47,17 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml`, the whole sign-off as CI runs it.
+All figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml` inside `bash .ci/run` on a fresh clone with an empty HOME (ended SIGNOFF OPEN, 1890 s on 8 cores).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.2 dBc | -73.6 dBc | -92.3 dBc | met on the schematic, the extracted core is not drawn yet |
 | thin_oxide_stress (worst 1.8 V device) | 2.1 V | 1.98 V | 1.81 V | 2.09 V | met, with 10 mV of margin at fast_hot |
-| comparator_offset (ten seeds) | +-6 mV | -1.42 to 2.13 mV | -1.46 to 1.96 mV | -1.45 to 2.23 mV | met |
-| analog_power (AVDD plus VREF) | 10 uW | 5.71 uW | 5.58 uW (1) | 6.11 uW (1) | met at typical |
-| powerdown_current (AVDD plus VREF) | 0.5 uA | 2.9 nA | 2.8 nA | 6.0 nA | met |
-| powerdown_current_stretch | 20 nA, typical | 2.9 nA | | | met (stretch) |
+| comparator_offset (ten seeds) | +-6 mV | -1.41 to 2.14 mV | -1.46 to 1.96 mV | -1.45 to 2.23 mV | met |
+| analog_power (AVDD plus VREF) | 10 uW | 5.72 uW | 5.58 uW (1) | 6.11 uW (1) | met at typical |
+| powerdown_current (AVDD plus VREF) | 0.5 uA | 3.0 nA | 2.9 nA | 6.1 nA | met |
+| powerdown_current_stretch | 20 nA, typical | 3.0 nA | | | met (stretch) |
 | wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.21 kohm | 0.79 kohm | 0.04 kohm | met |
 | model_sndr, model_thd_agreement | 45 dB, 3 dB | | | | not built, listed in signoff/pending |
@@ -65,7 +65,7 @@ All figures below come from the schematic (no layout is drawn yet), with junctio
 
 (1) The specification states power at typical only. The other corners come from `signoff sim signoff/lentil_sar.toml power --corner slow_cold,fast_hot`.
 
-The thin_oxide_stress figure at fast_hot comes from `signoff sim signoff/lentil_sar.toml stress --corner fast_hot` after the last comparator change. The stress bench judges every instant from the first clock edge at 10 ns on. Before that the cosimulated logic has not evaluated, and the operating point holds every logic output low, a state the logic never takes.
+The stress bench judges every instant from the first clock edge at 10 ns on. Before that the cosimulated logic has not evaluated, and the operating point holds every logic output low, a state the logic never takes.
 
 Other figures of the same run:
 
@@ -74,6 +74,8 @@ Other figures of the same run:
 | worst Ron x C of a segment, VIN 0 to 1.2 V (sampler bench) | 0.44 ns | 0.72 ns | 0.38 ns |
 | DAC gain k at TOP (sampler bench) | 0.961 | 0.967 | 0.952 |
 | TOP range during conversions and power-down (stress bench) | 0.44 to 1.23 V | 0.28 to 1.21 V | 0.34 to 1.26 V |
+
+The sampler bench's Ron x C counts the array units only. With the wire estimate and the ballast MIM on the small plates, the worst segment is BOT1 at about 1.5 ns at slow_cold (23.6 kohm on 63 fF), still under the 2 ns rule. The planted fault charger_pulldown_thin (the charger gate's pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run.
 
 ## Sign-off
 

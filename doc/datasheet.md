@@ -18,7 +18,7 @@ PD is asserted asynchronously and released through a two-flop synchroniser. In p
 
 ## Characteristics
 
-Schematic figures from `signoff run signoff/lentil_sar.toml` at the three corners (typical: tt, 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). No layout has been drawn or extracted yet.
+Schematic figures from `signoff run signoff/lentil_sar.toml` in the CI run (`bash .ci/run` on a fresh clone) at the three corners (typical: tt, 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). No layout has been drawn or extracted yet.
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
@@ -27,8 +27,8 @@ Schematic figures from `signoff run signoff/lentil_sar.toml` at the three corner
 | DC error, nine levels | every corner, untrimmed | | 0 | 0 | LSB |
 | Held-sample THD, 96.875 kHz full scale | sampling core and DAC | | -84.2 | -73.6 | dBc |
 | Comparator offset, ten seeds | with the DAC on TOP and the replica on REFN | -1.46 | | 2.23 | mV |
-| Analog power, AVDD plus VREF | 200 kS/s | 5.58 | 5.71 | 6.11 | uW |
-| Power-down current, AVDD plus VREF | | 2.8 | 2.9 | 6.0 | nA |
+| Analog power, AVDD plus VREF | 200 kS/s | 5.58 | 5.72 | 6.11 | uW |
+| Power-down current, AVDD plus VREF | | 2.9 | 3.0 | 6.1 | nA |
 | First conversion 1 us after wake | against the settled code | | 0 | 0 | LSB |
 | Largest voltage on a 1.8 V device | | | 1.98 | 2.09 | V |
 
