@@ -73,7 +73,8 @@ has been made, its result is in the results table of the README.
      - Sigma of at most 1.3 mV from the pair and latch areas, and systematic
        shares within 2.4 mV.
      - comparator bench with ten seeds at every corner, and ``make
-       offset-seeds`` (dc_levels with the same seeds, recorded)
+       offset-seeds`` (dc_levels at typical with the same seeds: all 90
+       conversions within 1 LSB, recorded in doc/runs/offset_seeds.log)
    * - R8
      - The nfet_01v8_lvt pair would have 2.44 mV of sigma at 10 um2.
      - moderate

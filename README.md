@@ -75,7 +75,11 @@ Other figures of the same run:
 | DAC gain k at TOP (sampler bench) | 0.961 | 0.967 | 0.952 |
 | TOP range during conversions and power-down (stress bench) | 0.44 to 1.23 V | 0.28 to 1.21 V | 0.34 to 1.26 V |
 
-The sampler bench's Ron x C counts the array units only. With the wire estimate and the ballast MIM on the small plates, the worst segment is BOT1 at about 1.5 ns at slow_cold (23.6 kohm on 63 fF), still under the 2 ns rule. The planted fault charger_pulldown_thin (the charger gate's pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run.
+The sampler bench's Ron x C counts the array units only. With the wire estimate and the ballast MIM on the small plates, the worst segment is BOT1 at about 1.5 ns at slow_cold (23.6 kohm on 63 fF), still under the 2 ns rule.
+
+`make offset-seeds` converts the nine levels at typical with the comparator bench's ten mismatch seeds (all devices mismatched). All 90 conversions were within 1 LSB (row conversion_seeds, limit 1.5 LSB), recorded in doc/runs/offset_seeds.log.
+
+The planted fault charger_pulldown_thin (the charger gate's pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run.
 
 ## Sign-off
 
@@ -90,6 +94,6 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, 
 | `make convert` | builds the control logic for cosimulation and converts the nine DC levels at the typical corner, printing each code and its error |
 | `make test` | runs the known-answer tests of the measurement code |
 
-Other targets are `make signoff` (the whole sign-off), `make gmid` (the gm/ID tables in gmid/, from the kit's models) and `make offset-seeds` (the nine levels at typical with the comparator bench's ten mismatch seeds, written to doc/offset_seeds.md).
+Other targets are `make signoff` (the whole sign-off), `make gmid` (the gm/ID tables in gmid/, from the kit's models) and `make offset-seeds` (the nine levels at typical with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log).
 
 The design notes are in doc/notes/, the review of the plan in doc/design_review.rst and the datasheet in doc/datasheet.md.

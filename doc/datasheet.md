@@ -38,4 +38,5 @@ The THD and offset limits are the specification's -60 dBc and +-6 mV, and the DC
 
 - Every row in the table above at all three corners, on the schematic, in the whole sign-off run. The power row is specified at typical, and its other corners come from `signoff sim` of the same bench.
 - The gm/ID tables in gmid/ come from `make gmid`.
-- Not run yet: the nine levels with the ten mismatch seeds (`make offset-seeds`), the crossing corners (ss at -40 C and ff at 105 C with AVDD at 1.62 V), the numerical model, the logic's own benches and flow, and any extracted layout.
+- The nine levels at typical with the comparator bench's ten mismatch seeds (`make offset-seeds`): all 90 conversions within 1 LSB, recorded in doc/runs/offset_seeds.log.
+- Not run yet: the crossing corners (ss at -40 C and ff at 105 C with AVDD at 1.62 V), the numerical model, the logic's own benches and flow, and any extracted layout.
