@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from stress import read_raw
+
 PERIOD = 1 / 2.4e6
 CYCLES = 12
 FIRST_EDGE = 11e-9          # clock pin crosses VDD/2 here
@@ -80,19 +82,17 @@ class Wave:
 
 def frame_waves(codes, vdd, start_edge=3):
     """Logic outputs for one frame per code, as lsar_ctrl sequences them."""
-    waves = {name: Wave(0) for name in ["sample", "cmp_en", "pda"]}
-    waves["split"] = Wave(1)
-    waves["pda"] = Wave(1)
+    waves = {"sample": Wave(0), "cmp_en": Wave(0), "pda": Wave(1), "split": Wave(1)}
     bits = [Wave(1 if bit == 7 else 0) for bit in range(8)]
+
+    def put(word, time):
+        for bit in range(8):
+            bits[bit].set(time, (word >> bit) & 1)
+
     waves["pda"].set(edge(1), 0)
     reads = []
     for frame, (code, stepped) in enumerate(codes):
         base = start_edge + frame * CYCLES
-
-        def put(word, time):
-            for bit in range(8):
-                bits[bit].set(time, (word >> bit) & 1)
-
         waves["split"].set(edge(base), 0)
         waves["sample"].set(edge(base), 1)
         waves["sample"].set(edge(base + 3), 0)
@@ -153,7 +153,6 @@ def run(text, folder, name):
     raw = folder / f"{name}.raw"
     if done.returncode != 0 or not raw.exists():
         sys.exit(f"sampler: ngspice failed on {name}, see {log}")
-    from stress import read_raw
     names, data = read_raw(raw)
     raw.unlink()
     return names, data
@@ -174,7 +173,6 @@ def main():
     netlist = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                *(f".include {root}/analog/{block}.spice" for block in LOADS),
                f".include {os.environ['PDK_ROOT']}/{STANDARD_CELLS}"]
-    sys.path.insert(0, str(root / "benches"))
 
     # RON SWEEP
     ron_codes = [(128, 128)] * len(RON_LEVELS)
