@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from stress import read_raw
+from rawfile import read_raw
 
 PERIOD = 1 / 2.4e6
 CYCLES = 12

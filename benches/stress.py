@@ -2,10 +2,11 @@
 """Worst terminal-pair voltage of every 1.8 V device in a saved transient."""
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
+
+from rawfile import node_range, read_raw
 
 THIN_MODELS = {
     "sky130_fd_pr__nfet_01v8",
@@ -15,43 +16,6 @@ THIN_MODELS = {
     "sky130_fd_pr__pfet_01v8_hvt",
 }
 RAIL_MARGIN = 0.2
-# The cosimulated logic's outputs are not defined until its first evaluation,
-# so the operating point has every logic output low, a state the logic never
-# takes. The first clock edge is at 10 ns; the window starts there.
-START_TIME = 10e-9
-
-
-def read_raw(path):
-    """Names and a (points, variables) array from an ngspice binary raw file."""
-    blob = pathlib.Path(path).read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: no binary section")
-    header = blob[:marker].decode("ascii", "replace").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) < 3:
-                raise ValueError(f"{path}: unreadable variable line {line!r}")
-            names.append(parts[1].lower())
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif ":" in line:
-            key, value = line.split(":", 1)
-            fields[key.strip()] = value.strip()
-    if "complex" in fields.get("Flags", ""):
-        raise ValueError(f"{path}: complex data is not a transient")
-    count = int(fields["No. Variables"])
-    points = int(fields["No. Points"])
-    if len(names) != count:
-        raise ValueError(f"{path}: {len(names)} names for {count} variables")
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size != count * points:
-        raise ValueError(f"{path}: {data.size} values, expected {count * points}")
-    return names, data.reshape(points, count)
 
 
 def logical_lines(text):
@@ -143,29 +107,12 @@ def worst_stress(names, data, devices):
     return device_stress(names, data, devices)[0]
 
 
-def window(data, start):
-    """The rows of a transient from time start on."""
-    kept = data[data[:, 0] >= start]
-    if len(kept) == 0:
-        raise ValueError("the transient ends before the measurement window")
-    return kept
-
-
-def node_range(names, data, net):
-    key = f"v({net})"
-    if key not in names:
-        raise KeyError(f"net {net} is not in the raw file")
-    values = data[:, names.index(key)]
-    return float(values.min()), float(values.max())
-
-
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
     subckts, top = parse_netlist(netlist)
     devices = thin_devices(subckts, top)
     names, data = read_raw(folder / "stress.raw")
-    data = window(data, START_TIME)
     ranking = device_stress(names, data, devices)
     worst = ranking[0][0]
     avdd = node_range(names, data, "avdd")[0]

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module lsar_ctrl_cosim (
     input  logic [3:0]  in_vec,   // {cmp, start, pd, clk}
-    output logic [20:0] out_vec   // {ready, data, dac, pd_a, vcm_split, cmp_en, sample}
+    output logic [20:0] out_vec   // {ready, data, dac ^ 8'h80, ~pd_a, ~vcm_split, cmp_en, sample}
 );
     logic       sample, cmp_en, vcm_split, pd_a, ready;
     logic [7:0] dac, data;
@@ -12,5 +12,9 @@ module lsar_ctrl_cosim (
         .sample, .cmp_en, .vcm_split, .pd_a, .dac, .data, .ready
     );
 
-    assign out_vec = {ready, data, dac, pd_a, vcm_split, cmp_en, sample};
+    // d_cosim holds every output low until Icarus first runs, and the
+    // operating point is taken there. The outputs that are high in power-down
+    // leave inverted, so that state is the power-down state, and the bench
+    // inverts them back.
+    assign out_vec = {ready, data, dac ^ 8'h80, ~pd_a, ~vcm_split, cmp_en, sample};
 endmodule
