@@ -1,5 +1,5 @@
-.subckt lsar_dac TOP REFN VCM BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD D7_A D6_A D5_A D4_A D3_A D2_A D1_A D0_A
-+ PHD PHD_B PHT PHT_B VREF AVDD VSS
+.subckt lsar_dac TOP REFN BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD D7_A D6_A D5_A D4_A D3_A D2_A D1_A D0_A
++ PHD PHD_B VREF AVDD VSS
 
 * CAPACITOR ARRAY
 * Every unit is its own instance so that it draws its own mismatch.
@@ -295,13 +295,6 @@ XCBD BOTD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB0 BOT0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB1 BOT1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB2 BOT2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* RESET GATES
-* Low-threshold devices, because regular ones at VCM = 0.9 V reach 1.2 Mohm um at ss -40C.
-XMRTN TOP PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ with MRTP 0.40 to 1.19 kohm over 0.75 to 1.05 V at ss -40C
-XMRTP TOP PHT_B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the upper half of the range, L at the kit minimum
-XMRRN REFN PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to MRTN
-XMRRP REFN PHT_B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to MRTP
 
 * BIT DRIVERS
 * NAND drives the pull-up gate and NOR the pull-down gate. Only the MSB pull-up moves at PHD rise,

@@ -5,8 +5,9 @@ vvcm vcm 0 0.9
 vhigh high 0 {vdd}
 
 * RESET GATE ON, DRIVERS HOLDING CODE 128
-xdac top refn vcm bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd high 0 0 0 0 0 0 0
-+ high 0 high 0 vref avdd 0 lsar_dac
+xdac top refn bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd high 0 0 0 0 0 0 0
++ high 0 vref avdd 0 lsar_dac
+xreset top refn vcm high 0 avdd 0 lsar_reset
 itest vcm top 1u
 
 .control

@@ -24,7 +24,7 @@ WEIGHTS = [128, 64, 32, 16, 8, 4, 2, 1, 1]
 # test current per unit capacitor, so every segment drops about the same
 RON_CURRENT_PER_UNIT = 50e-9
 MAX_STEP = 20e-9
-LOADS = ["lsar_analog", "lsar_dac", "lsar_vcm", "lsar_comp"]
+LOADS = ["lsar_analog", "lsar_dac", "lsar_reset", "lsar_vcm", "lsar_comp"]
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
