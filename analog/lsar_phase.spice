@@ -17,17 +17,6 @@ xpb Y B AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp}
 xmidcap mid VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
 .ends lsar_phase_nand2
 
-.subckt lsar_phase_nand3 A B C Y AVDD VSS wn=1.26 wp=0.84 l=0.35
-xna Y A upper VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb upper B lower VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnc lower C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa Y A AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc Y C AVDD AVDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xuppercap upper VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
-xlowercap lower VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF
-.ends lsar_phase_nand3
-
 * The pfets stay at 1 um. Wider ones couple the falling output into the static
 * input and took it 0.12 V below VSS at fast_hot.
 .subckt lsar_phase_nor2 A B Y AVDD VSS wn=0.42 wp=1 l=0.35
@@ -85,11 +74,9 @@ xgap1 track_b late1_b AVDD VSS lsar_phase_delay
 xgap2 late1_b late2_b AVDD VSS lsar_phase_delay
 
 * TOP PLATE RESET
-* PHT is high while tracking and while the reservoir is split. The split is
-* taken through a delay stage as well, so PHT cannot dip low when SAMPLE_A rises
-* and SPLIT_A falls at the same edge.
-xsplgap spl_n spl_late_n AVDD VSS lsar_phase_delay
-xpht track_b spl_n spl_late_n pht_n AVDD VSS lsar_phase_nand3
+* PHT is high while tracking only, so the reset gate's doubler is recharged in
+* every hold and in idle.
+xpht track_b pht_n AVDD VSS lsar_phase_inv wn=0.84 wp=1.68
 xphtp pht_n pht_p AVDD VSS lsar_phase_inv
 xphtd pht_p PHT AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
 xphtb PHT PHT_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 60 fF of reset gate and wire
@@ -119,6 +106,7 @@ xphdbcap PHD_B VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 102 fF
 * risen. TOP sits at VREF until then, and a join while the plates float between
 * PHD and PHS dragged them to -0.13 V at fast_hot through the array.
 xspl PD_A SPLIT_A spl_n AVDD VSS lsar_phase_nor2 ; SPLIT_A at the output end, so SPL falls without charging the stack node
+xsplgap spl_n spl_late_n AVDD VSS lsar_phase_delay
 xsplgap2 spl_late_n spl_later_n AVDD VSS lsar_phase_delay
 xsplgap3 spl_later_n spl_last_n AVDD VSS lsar_phase_delay
 xsplj spl_n spl_last_n spl_p AVDD VSS lsar_phase_nand2
