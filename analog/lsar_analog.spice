@@ -30,10 +30,10 @@ xbcmpn OUTN VSS VSS DVDD DVDD CMPN_UNUSED sky130_fd_sc_hd__buf_2
 
 * BLOCKS
 xsampler VIN CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD
-+ PHT_B PHD PHD_B CKC SPL SPL_B AVDD VSS lsar_sampler
++ PHT PHT_B PHD PHD_B CKC SPL SPL_B AVDD VSS lsar_sampler
 xdac TOP REFN BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD D7_A D6_A D5_A D4_A D3_A D2_A D1_A D0_A
 + PHD PHD_B VREF AVDD VSS lsar_dac
-xreset TOP REFN VCM VREF PHT_B SPL_B AVDD VSS lsar_reset
+xreset TOP REFN VCM VREF PHT PHT_B SPL_B AVDD VSS lsar_reset
 xvcm VCM SPL SPL_B VREF AVDD VSS lsar_vcm
 xcomp TOP REFN CKC OUTP OUTN AVDD VSS lsar_comp
 

@@ -1,5 +1,5 @@
 .subckt lsar_sampler VIN CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD
-+ PHT_B PHD PHD_B CKC SPL SPL_B AVDD VSS
++ PHT PHT_B PHD PHD_B CKC SPL SPL_B AVDD VSS
 
 xphase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS lsar_phase
 xboost VIN PHS PHS_B GATE AVDD VSS lsar_boost

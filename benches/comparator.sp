@@ -31,7 +31,7 @@ xbd7 high_src 0 0 dvdd dvdd d7_a sky130_fd_sc_hd__buf_2
 * Bottom plates are driven by the DAC's own drivers at code 128.
 xdac top refn bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd d7_a 0 0 0 0 0 0 0
 + phd phd_b vref avdd 0 lsar_dac
-xreset top refn vcm vref pht_b spl_b avdd 0 lsar_reset
+xreset top refn vcm vref pht pht_b spl_b avdd 0 lsar_reset
 xvcm vcm spl spl_b vref avdd 0 lsar_vcm
 xcomp top refn ckc outp outn avdd 0 lsar_comp
 xloadp outp 0 0 dvdd dvdd cmp_d sky130_fd_sc_hd__buf_2

@@ -6,6 +6,7 @@ vhigh high 0 {vdd}
 * PHASES
 * One hold cycle charges the doubler, then the gate is held on while VCM steps
 * from 0.75 V to 1.05 V in 25 mV steps of 200 ns.
+vpht pht 0 pwl(0 0 100n 0 102n {vdd})
 vphtb pht_b 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 vvcm vcm 0 pwl(0 0.75 300n 0.75
 + 301n 0.775 500n 0.775 501n 0.8 700n 0.8 701n 0.825 900n 0.825 901n 0.85 1100n 0.85
@@ -15,7 +16,7 @@ vvcm vcm 0 pwl(0 0.75 300n 0.75
 * RESET GATE ON, DRIVERS HOLDING CODE 128
 xdac top refn bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd high 0 0 0 0 0 0 0
 + high 0 vref avdd 0 lsar_dac
-xreset top refn vcm vref pht_b high avdd 0 lsar_reset
+xreset top refn vcm vref pht pht_b high avdd 0 lsar_reset
 itest vcm top 1u
 
 .control
