@@ -3,7 +3,6 @@
 * BOOST CAPACITOR
 * Top plate on BOOT, so the plate parasitic of the MIM sits on the driven node.
 xcboost BOOT BASE sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 588 fF, GATE at VIN + 0.82 to 0.88 AVDD with about 85 fF on the gate line
-cbootw BOOT VSS 3f ; wire estimate
 
 * CHARGER
 * The charger well is on BOOT, so its AVDD diffusion is reverse biased once

@@ -14,9 +14,11 @@ Xinn fn INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 p
 * its input device still forms as the tail falls cannot lift it above AVDD. There is no
 * path to VSS here, because a clamp from tail to VSS held a half-reset latch node low
 * and drew 100 uA through the whole reset at slow_cold and VCM 1.06 V.
-* weak, well under the latch PMOS that holds the losing side high
-Xbfp fp lnb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xbfn fn lpb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Weak, well under the latch PMOS that holds the losing side high. L = 1 um, because
+* the channel of an L = 2 um device carried the drain's rise at reset into lnb and
+* lifted it to 2.08 V at fast_hot.
+Xbfp fp lnb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbfn fn lpb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REGENERATIVE LATCH
 * WL 1 um^2, its 5.8 mV pair dVth sigma refers to about 0.35 mV at the input
@@ -55,9 +57,11 @@ Xrlp lp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1
 Xrln ln CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * evens lp and ln at reset start, so the rising latch node does not kick the other one past AVDD, W 0.84 holds lp within 0.08 V at fast_hot
 Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* holds the drains while the tail settles, minimum width for a small release step
-Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Holds the drains while the tail settles. The width balances the channel charge that
+* the pair pushes into its drains as the tail falls (fn at 2.07 V with 0.42 um at
+* fast_hot) against the release step at rst rise (fp at 2.05 V with 0.84 um).
+Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
 * fast pull-up at CKC fall against TOP steps through the 24 um drain overlap, L 0.35 for leakage
 Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
 Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78

@@ -34,9 +34,4 @@ xp1 BOT1 PHS_B VIN AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xp0 BOT0 PHS_B VIN AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd BOTD PHS_B VIN AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE ESTIMATES
-cgatew GATE VSS 8f
-cphsbw PHS_B VSS 8f
-cvinw VIN VSS 5f
-
 .ends lsar_sampler

@@ -265,8 +265,7 @@ def upper_devices(cell):
             "phsb_line": risers[1][0], "phs": holdup.gate}
 
 
-def build(path):
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+def switch_cell(lib):
     cell = lib.new_cell("lsar_switch")
     at = switch_rows(cell, SWITCH_Y)
     low = lower_devices(cell)
@@ -370,6 +369,12 @@ def build(path):
     # Flatten C3 in, so that the GDS holds one cell.
     cell.flatten()
     lib.remove(cboost)
+    return cell
+
+
+def build(path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    switch_cell(lib)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
