@@ -48,10 +48,10 @@ VSS_DROP = (0.3, 1.1)       # met3 from the plane to the VSS rail, at both ends
 # Channel track of every net that joins more than one vertical.
 TRACKS = {
     "cmp_en_b": 0, "PD_A": 0, "pd_b": 0, "track_b": 0, "xgap1.mid": 0, "late1_b": 0, "PHD": 0,
-    "ckc_n": 1, "ckc_b": 1, "spl_n": 1, "spl_q": 1, "SPL": 1, "pht_n": 1, "pht_p": 1, "PHT": 1,
+    "ckc_n": 1, "ckc_b": 1, "spl_q": 1, "SPL": 1, "pht_n": 1, "pht_p": 1, "PHT": 1,
     "xgap2.mid": 1, "late2_b": 1, "phd_p": 1,
-    "xsplgap.mid": 2, "spl_late_n": 2, "xsplgap2.mid": 2, "spl_later_n": 2, "xsplgap3.mid": 2,
-    "spl_last_n": 2, "spl_p": 2, "phs_n": 2, "phs_p": 2, "PHS": 2,
+    "xsplgap.mid": 1, "spl_late_n": 1, "xsplgap2.mid": 1, "spl_later_n": 1, "xsplgap3.mid": 1, "spl_last_n": 1,
+    "spl_n": 2, "spl_p": 1, "phs_n": 2, "phs_p": 2, "PHS": 2,
 }
 
 BOTTOM_PORTS = {"CMP_EN_A": ("xcmpenb", "a"), "CLK_A": ("xckc", "a"), "CKC": ("xckcd", "y"),
