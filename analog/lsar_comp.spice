@@ -14,11 +14,11 @@ Xinn fn INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 p
 * its input device still forms as the tail falls cannot lift it above AVDD. There is no
 * path to VSS here, because a clamp from tail to VSS held a half-reset latch node low
 * and drew 100 uA through the whole reset at slow_cold and VCM 1.06 V.
-* Weak, well under the latch PMOS that holds the losing side high. L = 1 um, because
-* the channel of an L = 2 um device carried the drain's rise at reset into lnb and
-* lifted it to 2.08 V at fast_hot.
-Xbfp fp lnb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xbfn fn lpb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Weak, well under the latch PMOS that holds the losing side high. L = 0.5 um, because
+* the channel of a longer device carried the drain's rise at reset into lnb and lifted
+* it to 2.08 V (L = 2 um at fast_hot, L = 1 um at ss -40C and 1.98 V).
+Xbfp fp lnb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbfn fn lpb tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REGENERATIVE LATCH
 * WL 1 um^2, its 5.8 mV pair dVth sigma refers to about 0.35 mV at the input
@@ -62,9 +62,11 @@ Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26
 * fast_hot) against the release step at rst rise (fp at 2.05 V with 0.84 um).
 Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
 Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* fast pull-up at CKC fall against TOP steps through the 24 um drain overlap, L 0.35 for leakage
-Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* Fast pull-up at CKC fall against TOP steps through the input device. When the code
+* returns to 128 TOP falls up to 0.74 V as the reset starts, and with 0.6 um fp went to
+* -0.09 V at ss -40C and 1.98 V. L 0.35 for leakage.
+Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * ISOLATION BUFFERS
 * Two inverters sit between the latch nodes and the set-reset latch. A NAND input tied

@@ -287,131 +287,139 @@ CWBOT0 BOT0 VSS 5.2f
 CWBOTD BOTD VSS 5.2f
 
 * BOTTOM-PLATE BALLAST
-* The small plates float for about 2 ns between PHD falling and PHS rising,
-* and the turning-off pull-downs took BOT0 and BOTD to -0.24 V at fast_hot.
-* About 35 fF on each of them keeps the kick near -0.08 V. A bottom-plate load
-* does not enter the conversion, and the LSB segment still settles in under 1 ns.
+* TOP moves while the small plates are held by weak pull-downs, as the code returns to 128,
+* and while they float, as the sampler joins BOT7 to the input at tracking start. About 35 fF
+* on each of them keeps BOTD above -0.07 V on the return at slow_cold_high.
 XCBD BOTD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB0 BOT0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB1 BOT1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB2 BOT2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * BIT DRIVERS
-* NAND drives the pull-up gate and NOR the pull-down gate. Only the MSB pull-up moves at PHD rise,
-* so only its PHD NMOS keeps L = 1 um to hold that edge back until the PMOS-started pull-downs meet it.
-* Every code input goes through a poly resistor that stretches the 0.1 ns logic edges to about 1 ns.
-* With the raw edges the gate charge of the input devices kicked UP, DN and the stack nodes up to
-* 0.5 V past the rails, because those nodes carry only a few fF.
+* NAND drives the pull-up gate and NOR the pull-down gate. Only the MSB pull-up moves at PHD rise.
+* Every code input goes through a poly resistor that gives the 0.1 ns logic edges a time constant
+* of about 0.9 ns with the gates behind it. Faster edges push gate charge into UP, DN and the stack
+* nodes, which carry only a few fF.
+* A PHD or PHD_B device that drives UP or DN is kept small and short. The phase edges take about
+* 0.3 ns, and its gate-to-channel charge lands on a node that only this device holds at that moment.
+* The pull-downs of bits 4 to 0 and the dummy are a minimum switch under a device with its gate on
+* AVDD, so that little channel charge reaches the plate when they turn off at tracking start.
 * bit 7
-XRD7 D7_A DF7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.83 $ 5.8 kohm, about 0.5 ns with the bit 7 gates
+XRD7 D7_A DF7 VSS sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kohm, 45 fF of bit 7 code gates
 XMUA7 UP7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ L 0.35 um for 0.004 nA/um off at ff 105C
-XMUB7 UP7 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ 4x the NMOS so both edges of the gate match
-XMUC7 UP7 PHD US7 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slowed to match the PMOS edges at PHD rise
+XMUB7 UP7 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at 10 um it lifted UP7 to 2.10 V at PHD rise, L 0.25 um leaks 0.01 nA/um off
+XMUC7 UP7 PHD US7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the MSB pull-up back at PHD rise with a sixth of the gate area of 1.26/1.0
 XMUD7 US7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ short to keep its channel charge off US
-XMDA7 DS7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ series pair, 8x the NMOS, code device on the AVDD side
-XMDB7 DN7 PHD_B DS7 AVDD sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
-XMDC7 DN7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ short to keep its channel charge off DN
-XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its channel charge at PHD rise took DN 0.14 V below VSS; it only sets the turn-off at tracking start
+XMDA7 DS7 DF7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ lifts DS7 fast enough that BOT7 falls as BOT6 rises at the MSB decision
+XMDB7 DN7 PHD_B DS7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, its channel took DN7 below VSS as DS7 rose
+XMDC7 DN7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, DN7 drives a 0.8 um gate
+XMDD7 DN7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XMDC7 holds DN7 at both PHD edges
 XMPU7 BOT7 UP7 VREF VREF sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ Ron 0.88 kohm at ss -40C, settles TOP to 1/4 LSB in 12.5 ns through the 100 ohm VREF source
 XMPD7 BOT7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Ron 1.1 kohm at ss -40C to match the pull-up, table nfet_01v8 L=0.15 gives 17x the pfet current
 
 * bit 6
-XRD6 D6_A DF6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.67 $ 12 kohm
-XMUA6 UP6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
-XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ bit 7 / 2
+XRD6 D6_A DF6 VSS sky130_fd_pr__res_high_po_0p35 l=49.2 $ 50 kohm, 19 fF of gates
+XMUA6 UP6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.25 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ L 0.25 um halves the charge pushed into UP6 as the code rises
+XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 4x the PHD NMOS
 XMUC6 UP6 PHD US6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD6 US6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
-XMDA6 DS6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
-XMDB6 DN6 PHD_B DS6 AVDD sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ bit 7 / 2
-XMDC6 DN6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
-XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA6 DS6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as short as XMDB6, at 0.35 um DS6 settled near VSS while the bit was set and the falling code took it to -0.13 V
+XMDB6 DN6 PHD_B DS6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at 10.08/0.35 it pushed DN6 0.09 V past either rail at the PHD edges
+XMDC6 DN6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, DN6 drives a 0.42 um gate
+XMDD6 DN6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls DN6 down at tracking start with less gate area than the old 0.42/0.35
 XMPU6 BOT6 UP6 VREF VREF sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ half of bit 7
 XMPD6 BOT6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
 * bit 5
-XRD5 D5_A DF5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ 18 kohm
-XMUA5 UP5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
-XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 3
+XRD5 D5_A DF5 VSS sky130_fd_pr__res_high_po_0p35 l=69.3 $ 70 kohm, 14 fF of gates
+XMUA5 UP5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 6
+XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 4x the PHD NMOS
 XMUC5 UP5 PHD US5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD5 US5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
-XMDA5 DS5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
-XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ bit 7 / 3
-XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
-XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA5 DS5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
 XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
 
 * bit 4
-XRD4 D4_A DF4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ 37 kohm, about 0.5 ns with 14 fF of gates
-XMUA4 UP4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD4 D4_A DF4 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ 100 kohm, 8 fF of gates
+XMUA4 UP4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
+XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
 XMUC4 UP4 PHD US4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD4 US4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA4 DS4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB4 DN4 PHD_B DS4 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC4 DN4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA4 DS4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB4 DN4 PHD_B DS4 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC4 DN4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU4 BOT4 UP4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of bit 5
-XMPD4 BOT4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
+XMPS4 BOT4 AVDD PM4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMPD4 the Ron of the old 0.42/0.6 within 7%
+XMPD4 PM4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * bit 3
-XRD3 D3_A DF3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
-XMUA3 UP3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD3 D3_A DF3 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
+XMUA3 UP3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
+XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
 XMUC3 UP3 PHD US3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD3 US3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA3 DS3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB3 DN3 PHD_B DS3 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC3 DN3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA3 DS3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB3 DN3 PHD_B DS3 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC3 DN3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU3 BOT3 UP3 VREF VREF sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of bit 4
-XMPD3 BOT3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/16 of the pull-up in W/L
+XMPS3 BOT3 AVDD PM3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMPD3 the Ron of the old 0.42/1.2 within 5%
+XMPD3 PM3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, an eighth of the channel charge of 0.42/1.2
 
 * bit 2
-XRD2 D2_A DF2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
-XMUA2 UP2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD2 D2_A DF2 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
+XMUA2 UP2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
+XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
 XMUC2 UP2 PHD US2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD2 US2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA2 DS2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB2 DN2 PHD_B DS2 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC2 DN2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA2 DS2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB2 DN2 PHD_B DS2 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC2 DN2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU2 BOT2 UP2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XMPD2 BOT2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+XMPS2 BOT2 AVDD PM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
+XMPD2 PM2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
 
 * bit 1
-XRD1 D1_A DF1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
-XMUA1 UP1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD1 D1_A DF1 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
+XMUA1 UP1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
+XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
 XMUC1 UP1 PHD US1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD1 US1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA1 DS1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB1 DN1 PHD_B DS1 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC1 DN1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA1 DS1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB1 DN1 PHD_B DS1 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC1 DN1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD1 DN1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU1 BOT1 UP1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XMPD1 BOT1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+XMPS1 BOT1 AVDD PM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
+XMPD1 PM1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
 
 * bit 0
-XRD0 D0_A DF0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.0 $ as bit 4
-XMUA0 UP0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
-XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 7 / 6
+XRD0 D0_A DF0 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
+XMUA0 UP0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
+XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
 XMUC0 UP0 PHD US0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD0 US0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDA0 DS0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDB0 DN0 PHD_B DS0 AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 7 / 6
-XMDC0 DN0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
-XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDA0 DS0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDB0 DN0 PHD_B DS0 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
+XMDC0 DN0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
+XMDD0 DN0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU0 BOT0 UP0 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XMPD0 BOT0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/8 of the minimum pull-up
+XMPS0 BOT0 AVDD PM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
+XMPD0 PM0 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
 
 * dummy
 * One NOR input sits on VSS so that the dummy pull-down turns on with the bit pull-downs.
-XMDAD DSD VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
-XMDBD DND PHD_B DSD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 0
+XMDAD DSD VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMDBD DND PHD_B DSD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
 XMDCD DND VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
-XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDD BOTD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMDDD DND PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMPSD BOTD AVDD PMD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMPDD PMD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 
 .ends lsar_dac

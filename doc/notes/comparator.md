@@ -73,3 +73,13 @@ With these changes the worst comparator device in the stress bench sees 1.89 V a
 ## Differential kickback through the DAC drivers
 
 With the DAC array on TOP and the replica on REFN, the first comparator bench read 19.6 mV of offset at every seed. When the tail switched on, TOP fell by 44 mV within the first nanosecond and REFN by 11 mV, although both settled to the same 26 mV drop. The reason is that REFN's replica plate sits straight on VSS while TOP's plates reach their rails through the driver resistances (about 1 kohm for the MSB), so for the first nanosecond TOP looks like a much smaller capacitor. The 4 um / 0.5 um tail pulled the tail node down in about 0.1 ns, and the latch had decided before the plates recovered. We cut the tail to 0.5 um / 2 um, so the tail node now falls over several nanoseconds and the kick is spread over a time that the drivers can follow. The systematic offset in the comparator bench dropped to about 1 mV.
+
+## Reset-edge overshoots once stress was judged from t = 0
+
+With the stress bench judging every instant and the crossings run, three comparator nodes sat within 50 mV of the 2.1 V limit.
+
+- lnb and lpb went to 2.08 V at fast_hot as the latch was reset. The bleed devices were 0.42/2, and their channel carried the drain's rise into lnb. At 0.42/1 they still lifted it to 2.08 V at ss, -40 C and 1.98 V, so they are now 0.42/0.5, which is still a fifth of the latch PMOS. A 10 fF MIM on lnb was tried first and took only 11 mV off.
+- fn rose to 2.07 V at CKC rise, because the input pair pushes channel charge into its drains as the tail falls. The drain holders went from 0.42 um to 0.6 um. At 0.84 um their release step took fp to 2.05 V instead.
+- fp fell to -0.09 V at ss, -40 C and 1.98 V when the code returned to 128 at the end of a conversion. TOP then falls by up to 0.74 V just as the reset starts, and the input device still conducts. The CKC-gated pull-ups went from 0.6 um to 1.2 um, which halves the dip.
+
+The comparator's devices now see at most 2.06 V at every corner and crossing that was run.

@@ -33,3 +33,23 @@ The PHD_B-gated NMOS that pulls DN low while the drivers are off were L = 1 um. 
 ## Small plates below VSS at tracking start
 
 Between PHD falling and PHS rising the plates float for about 2 ns, and the turning-off pull-downs pushed BOT0 and BOTD to -0.24 V at fast_hot. A MIM of about 35 fF from each of BOTD, BOT0 and BOT1 to VSS (20 fF on BOT2) holds the kick near -0.08 V. A bottom-plate load does not enter the conversion, and the LSB segment still settles in under 1 ns.
+
+## Code resistors without a temperature coefficient or noise
+
+ngspice evaluates the body of res_xhigh_po as an expression, so the code resistors lost both their temperature coefficient and their thermal noise. A 5 um res_xhigh_po_0p35 read 36.7 kohm at -40, 27 and 105 C, and its noise at 1 kHz was 1.9 nV/rtHz, which is that of the heads alone. The code inputs now use res_high_po_0p35. Its 99.4 um resistor reads 97.0, 99.9 and 104.5 kohm at -40, 27 and 105 C (tt), and its noise matches 4kTR at 40.7 nV/rtHz. The resistors are 19 to 99 um long and give every code edge a time constant of about 0.9 ns with the gates behind it.
+
+## DN below VSS when a code bit falls
+
+When a bit was reset, the code NMOS released DN before the NOR PMOS pair took it over. While the bit was set, DS sat one threshold above DN, and the falling code first pulled DS lower through the 10 um code PMOS, so DN floated while the falling gate still coupled into it. At slow_cold_high DN6 reached -0.18 V, which put 2.157 V across XMDB6. The NOR pairs of bits 6 to 0 are now 0.84 um / 0.15 um, which is ample for the 0.42 um pull-down gates they drive, and the code edges are about twice as slow as before. Both PMOS of a pair are short, because with a short PHD_B PMOS under a 0.35 um code PMOS DS leaked down to VSS while the bit was set and the falling code took it to -0.13 V at fast_hot.
+
+## PHD-gated devices on the driver outputs
+
+The 10 um PHD PMOS of the MSB NAND lifted UP7 to 2.10 V at PHD rise, and its 1.26 um / 1 um PHD NMOS took UP7 to -0.095 V at PHD fall. In the NOR of bit 6 the 10 um PHD_B PMOS took DN6 to 2.07 V at PHD fall and to -0.15 V at PHD rise. The phase edges take about 0.3 ns, and a device that switches then gives the charge under its gate to an output node that only this device holds at that moment. The part it cannot return through its own channel grows with the square of L. These devices are now 0.84/0.25 and 0.42/0.5 in the MSB NAND and 0.84/0.15 in the NORs, with 0.84/0.15 PHD_B NMOS. The PMOS that are off in power-down keep L of at least 0.25 um, which leaks 0.01 nA/um at ff 105C against 107 nA/um at 0.15 um. Moving the PHD_B PMOS to the AVDD side of the NOR did not help. DS and DN then swing under the conducting code PMOS, and its channel took DF 0.8 V below VSS through the code resistor. At AVDD = 1.98 V every UP, DN, DS and DF node now stays within 0.045 V of the rails. At 1.62 V an UP node still rises 0.11 V above AVDD as its code rises, which leaves 1.73 V across the devices. At PHD rise the MSB pull-up and the pull-downs switch within 0.17 ns of each other at slow_cold (0.05 ns at the output device thresholds).
+
+## MSB decision with slow code edges
+
+With the slower code edges and a small code PMOS in the MSB NOR, BOT7 started to fall 0.4 ns after BOT6 started to rise at the MSB decision. TOP overshot to 1.56 V, and the plates held by their pull-downs followed its fall to -0.26 V (level 3, slow_cold_high, -0.17 V before). Bit 7 now has a 20 kohm code resistor for its larger gate load, keeps the 10 um code PMOS in its NAND and has a 2.52 um one in its NOR, so DN7 rises 0.04 ns after UP6 falls and the plates stay at -0.18 V.
+
+## Plates below VSS when the pull-downs turn off
+
+The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their channel charge to the plates when DN fell at tracking start, which took BOT3 to -0.045 V and BOTD to -0.076 V at fast_hot before the sampler joined them. These pull-downs and that of bit 4 are now a minimum switch at VSS under a device with its gate on AVDD, whose length sets the old Ron within 7 %. The kick is now below 0.01 V. Two 0.15 um devices in series were 20 to 47 % weaker than the single 0.3 um pull-down of bit 5, because short narrow devices have the higher threshold, and its plate dipped further when TOP moved. Bit 5 keeps its single device. The ballast of the small plates stays, since without it BOTD fell to -0.096 V when the code returned to 128 at slow_cold_high.
