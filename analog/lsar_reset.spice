@@ -37,9 +37,12 @@ XCPHTB PHT_B VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF
 
 * IDLE KEEPERS
 * The doubler is only up while tracking, so TOP and REFN are held at VREF while
-* the reservoir is split. Thick devices, because TOP reaches 1.5 V in hold.
-XMKT TOP SPL_B VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; only holds a DC level
-XMKR REFN SPL_B VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the reservoir is split. Regular-threshold with L = 0.35 um, which leaks under
+* 1 pA from TOP at 1.5 V in hold. Minimum thick devices took microseconds to
+* lift TOP from the last code to VREF, and that read as 0.19 uA of power-down
+* current at typical.
+XMKT TOP SPL_B VREF AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKR REFN SPL_B VREF AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE ESTIMATES
 CRGW RG VSS 5f

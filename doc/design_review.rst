@@ -144,3 +144,77 @@ schematic at the corner where it would show.
        power-down), so TOP and REFN sit at VREF and the first V_s is 0.90 to
        1.03 V whatever the power-down time.
      - wake bench (row wake) at every corner
+
+Review of the first converter
+-----------------------------
+
+The first converter was read netlist by netlist, CI was rerun on a clean clone,
+and the converter benches were run once at the crossings of the specification's
+ranges. Each case below was mended before the sampling core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The stress bench skipped the first 10 ns, because d_cosim holds every
+       logic output low at the operating point, a state the logic never takes.
+     - moderate
+     - The cosimulation wrapper sends D7, PD_A and SPLIT inverted and the
+       bench inverts them back with XSPICE inverters, so the operating point
+       is the power-down state. An inverting dac_bridge was tried first and
+       switches in one step whatever t_rise says, which put 2.24 V across the
+       standard-cell buffers. Every instant from t = 0 is judged.
+     - stress bench (thin_oxide_stress) at every corner
+   * - C2
+     - thin_oxide_stress was met by 10 mV at fast_hot before any wire was
+       drawn.
+     - moderate
+     - Each device within 50 mV of the limit was traced to its cause. See the
+       design notes on the reset gate, the comparator and the DAC.
+     - stress bench at every corner and at the crossings
+   * - C3
+     - The DAC's code inputs were slowed by res_xhigh_po, which ngspice
+       simulates without its temperature coefficient and which can give a false
+       operating point.
+     - moderate
+     - Every code input goes through sky130_fd_pr__res_high_po_0p35 (20 to
+       100 kohm, about 0.9 ns with the gates behind it), which ngspice models
+       with its temperature coefficient and its noise. The driver skew at PHD
+       rise is 0.17 ns or less at the AVDD/2 crossing at every corner and
+       crossing (0.39 ns before).
+     - skew checked in a scratch bench at the three corners and the four
+       crossings; dc_levels, stress and make crossings
+   * - C4
+     - Two benches read raw files through one of them.
+     - minor
+     - One reader, benches/rawfile.py, with its own known-answer tests
+       (tests/test_rawfile.py).
+     - make test
+   * - C5
+     - At ff, 105 C and AVDD 1.62 V, level 3 converted to code 6 and codes
+       below about level 16 came out 2 to 3 LSB high. The low-threshold PMOS of
+       the reset gate leaked 105 nA from TOP while TOP sat at 1.48 V in the MSB
+       decision, 0.14 V under its gate.
+     - serious
+     - The reset gates are thick NMOS on a gate doubled while PHT is high
+       (0.37 to 0.50 kohm at slow_cold), with keepers that hold TOP and REFN
+       at VREF while the reservoir is split. PHT is high while tracking
+       only. TOP's range and the common mode are unchanged.
+     - crossing_conversion in make crossings (levels 3, 127 and 252 at the
+       four crossings), reset_gate_spread, wake
+   * - C6
+     - At ss, -40 C and AVDD 1.98 V the DAC's PHD_B-gated NOR PMOS saw
+       2.149 V.
+     - serious
+     - The code NMOS let DN go before the PMOS pair took over, and the falling
+       code dragged the stack node down through a 10 um code PMOS. The NOR
+       PMOS pairs of bits 6 to 0 are now 0.84/0.15, the phase-gated devices
+       that drive UP and DN are small and short, and bits 4 to 0 pull down
+       through a minimum switch under a device whose gate is on AVDD.
+     - crossing_thin_oxide_stress in make crossings, thin_oxide_stress

@@ -52,4 +52,4 @@ With the slower code edges and a small code PMOS in the MSB NOR, BOT7 started to
 
 ## Plates below VSS when the pull-downs turn off
 
-The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their channel charge to the plates when DN fell at tracking start, which took BOT3 to -0.045 V and BOTD to -0.076 V at fast_hot before the sampler joined them. These pull-downs and that of bit 4 are now a minimum switch at VSS under a device with its gate on AVDD, whose length sets the old Ron within 7 %. The kick is now below 0.01 V. Two 0.15 um devices in series were 20 to 47 % weaker than the single 0.3 um pull-down of bit 5, because short narrow devices have the higher threshold, and its plate dipped further when TOP moved. Bit 5 keeps its single device. The ballast of the small plates stays, since without it BOTD fell to -0.096 V when the code returned to 128 at slow_cold_high.
+The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their channel charge to the plates when DN fell at tracking start, which took BOT3 to -0.045 V and BOTD to -0.076 V at fast_hot before the sampler joined them. These pull-downs and that of bit 4 are now a minimum switch at VSS under a device with its gate on AVDD, whose length sets the old Ron within 8 %. The kick is now below 0.01 V. Two 0.15 um devices in series were 20 to 47 % weaker than the single 0.3 um pull-down of bit 5, because short narrow devices have the higher threshold, and its plate dipped further when TOP moved. Bit 5 keeps its single device. The ballast of the small plates stays, since without it BOTD fell to -0.096 V when the code returned to 128 at slow_cold_high.

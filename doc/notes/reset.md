@@ -1,6 +1,6 @@
 # Top-plate reset gate
 
-The reset gates tie TOP and the replica plate REFN to the reservoir VCM while the input is tracked, and open before the sampling switch does. They are two matched nfet_g5v0d10v5 of 8/0.5 on a gate line RG that a small doubler lifts to about 1.8 AVDD while PHT is high. Two thick PMOS keepers hold TOP and REFN at VREF while the reservoir is split, because the doubler is only up while tracking.
+The reset gates tie TOP and the replica plate REFN to the reservoir VCM while the input is tracked, and open before the sampling switch does. They are two matched nfet_g5v0d10v5 of 8/0.5 on a gate line RG that a small doubler lifts to about 1.7 AVDD while PHT is high. Two PMOS keepers hold TOP and REFN at VREF while the reservoir is split, because the doubler is only up while tracking.
 
 ## Leakage from TOP near AVDD
 
@@ -12,7 +12,7 @@ The gate is now a thick NMOS on a doubled gate. RBOOT is charged to AVDD through
 
 ## Refreshing the doubler
 
-A bootstrapped node held high for an unlimited power-down leaks away, and with PHT held high while the reservoir was split the first tracking after a long power-down would have run on a stale gate. PHT is now high while tracking only, so the doubler is recharged in every hold and in idle. TOP and REFN would then float in idle, and after a long power-down they leak towards VSS, so two minimum thick PMOS (gate SPL_B) hold them at VREF whenever the reservoir is split. The keepers see TOP up to 1.5 V in hold with their gates on AVDD, which is why they are thick.
+A bootstrapped node held high for an unlimited power-down leaks away, and with PHT held high while the reservoir was split the first tracking after a long power-down would have run on a stale gate. PHT is now high while tracking only, so the doubler is recharged in every hold and in idle. TOP and REFN would then float in idle, and after a long power-down they leak towards VSS, so two PMOS keepers (gate SPL_B) hold them at VREF whenever the reservoir is split. The keepers see TOP up to 1.5 V in hold with their gates on AVDD. They were first minimum thick devices, chosen against leakage, but those took microseconds to lift TOP from the last code to VREF at typical, and the power-down bench read 0.19 uA (VREF 0.186 uA) in its window 1 to 3 us after PD. They are now regular pfet_01v8 1/0.35, which leak under 1 pA in hold and settle TOP well within that window.
 
 ## Base drive
 
