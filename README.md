@@ -8,23 +8,24 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ```
  VIN ──┬──────────────────────────────────────────────┐
-       │  lsar_sampler                                 │
+       │  lsar_sampler (drawn)                         │
        │   lsar_boost ── GATE ──► 9 thick NMOS segments ├─► BOT7..BOT0, BOTD
        │   lsar_phase ── PHS_B ─► 9 pfet_01v8 segments  │        │
        └───────────────────────────────────────────────┘        ▼
  VREF ─────────────────────────► lsar_dac: 257 Cu array, drivers ── TOP ──┐
                                  replica plate ───────────────────── REFN ┤
-                                 both reset from VCM on PHT ◄── lsar_vcm   ▼
+                                 lsar_reset: TOP, REFN to VCM ◄── lsar_vcm ▼
                                                           lsar_comp (TOP, REFN) ─► CMP
  CLK PD START ─► sky130_fd_sc_hd buffers ◄──► lsar_ctrl (SystemVerilog) ─► DATA[7:0] READY
 ```
 
 | Block | File | Content |
 |---|---|---|
-| lsar_sampler | analog/lsar_sampler.spice | sampling core: bootstrap, phase generator, switch segments |
+| lsar_sampler | analog/lsar_sampler.spice, layout/lsar_sampler.py | sampling core: bootstrap, phase generator, switch segments; drawn, and simulated from its extraction |
 | lsar_boost | analog/lsar_boost.spice | gate bootstrap, every device on BOOT, GATE and the charger's gate is g5v0d10v5 |
 | lsar_phase | analog/lsar_phase.spice | non-overlapping phases, comparator clock and reservoir controls |
-| lsar_dac | analog/lsar_dac.spice | MIM array, tri-state drivers, replica plate, reset gates |
+| lsar_dac | analog/lsar_dac.spice | MIM array, tri-state drivers, replica plate |
+| lsar_reset | analog/lsar_reset.spice | top-plate reset gates on a doubled gate, idle keepers |
 | lsar_vcm | analog/lsar_vcm.spice | 15 pF and 5 pF reservoir with split and join switches |
 | lsar_comp | analog/lsar_comp.spice | StrongARM latch with a set-reset latch |
 | lsar_analog | analog/lsar_analog.spice | analog top with the standard-cell buffers on DVDD |
