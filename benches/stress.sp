@@ -5,8 +5,9 @@ stress: conversions at 0 V and 1.2 V with power-down entry and exit
 
 * INPUT
 * VIN jumps from 0 V to full scale while the first conversion holds its
-* sample, so the second sample starts from the opposite end of the range.
-vvin vin_src 0 pwl(0 0 3u 0 3.1u {vref})
+* sample (taken at about 3.35 us), so the second sample starts from the
+* opposite end of the range.
+vvin vin_src 0 pwl(0 0 4u 0 4.1u {vref})
 rvin vin_src vin 1k
 
 * WAKE, TWO CONVERSIONS, POWER-DOWN IN THE THIRD, WAKE AGAIN
