@@ -53,3 +53,8 @@ With the slower code edges and a small code PMOS in the MSB NOR, BOT7 started to
 ## Plates below VSS when the pull-downs turn off
 
 The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their channel charge to the plates when DN fell at tracking start, which took BOT3 to -0.045 V and BOTD to -0.076 V at fast_hot before the sampler joined them. These pull-downs and that of bit 4 are now a minimum switch at VSS under a device with its gate on AVDD, whose length sets the old Ron within 8 %. The kick is now below 0.01 V. Two 0.15 um devices in series were 20 to 47 % weaker than the single 0.3 um pull-down of bit 5, because short narrow devices have the higher threshold, and its plate dipped further when TOP moved. Bit 5 keeps its single device. The ballast of the small plates stays, since without it BOTD fell to -0.096 V when the code returned to 128 at slow_cold_high.
+
+## All plates below VSS at the hold edge
+
+The stress bench was meant to convert 0 V and then full scale, but its first sample was taken after VIN had already jumped, so every conversion it ran sampled 1.2 V. Once the jump was moved after the first sample, the pull-ups of bits 7 to 3 saw 2.16 V at fast_hot. After the reset gate opens, the thick segments turn off and put their channel charge on every plate and on TOP together, which all float until PHD rises about 2 ns later. With VIN at 0 V the plates went to -0.16 V. A MIM of about 135 fF (8 x 8 um) from each of BOT3 to BOT7 to VSS takes the dip to -0.09 V in a scratch run of the same deck. Slowing the gate line's fall would send more of the charge back to VIN, but it also delays the moment the switch is off against PHD, so the ballast was chosen. The plates' extra load does not enter the conversion.
+
