@@ -218,3 +218,15 @@ ranges. Each case below was mended before the sampling core was drawn.
        that drive UP and DN are small and short, and bits 4 to 0 pull down
        through a minimum switch under a device whose gate is on AVDD.
      - crossing_thin_oxide_stress in make crossings, thin_oxide_stress
+   * - C7
+     - Found while closing C2: the stress bench's first sample was taken after
+       VIN had already jumped, so both conversions sampled full scale. With
+       0 V in the first conversion the plates of bits 7 to 3 went to -0.16 V
+       at the hold edge (2.16 V across the pull-ups at fast_hot).
+     - serious
+     - VIN now jumps after the first sample. Ballast MIMs of about 135 fF on
+       BOT3 to BOT7 take the hold-edge dip to -0.09 V. At ss, -40 C and
+       1.98 V BOT5 still dips in the MSB decision (2.114 V), which is open.
+     - stress bench at every corner (2.09 V at fast_hot), and the crossing
+       stress rerun in doc/runs/crossings_stress.log
+

@@ -48,53 +48,56 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml` inside `bash .ci/run` on a fresh clone with an empty HOME (ended SIGNOFF OPEN, 1890 s on 8 cores).
+The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the sampler bench and the Ron x C bench. The DAC, reset gates, reservoir and comparator are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml` inside `bash .ci/run` on a fresh clone of commit e4659a3 with an empty HOME (signoff/lentil_sar.toml ended SIGNOFF OPEN with only listed rows open, signoff/lentil_sar_sampler.toml SIGNOFF PASS, make test 26 passed, 2022 s on 8 cores, shared for its first 20 minutes with `make offset-seeds` and a rerun of the crossing stress bench).
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.2 dBc | -73.6 dBc | -92.3 dBc | met on the schematic, the extracted core is not drawn yet |
-| thin_oxide_stress (worst 1.8 V device) | 2.1 V | 1.98 V | 1.81 V | 2.09 V | met, with 10 mV of margin at fast_hot |
-| comparator_offset (ten seeds) | +-6 mV | -1.41 to 2.14 mV | -1.46 to 1.96 mV | -1.45 to 2.23 mV | met |
-| analog_power (AVDD plus VREF) | 10 uW | 5.72 uW | 5.58 uW (1) | 6.11 uW (1) | met at typical |
-| powerdown_current (AVDD plus VREF) | 0.5 uA | 3.0 nA | 2.9 nA | 6.1 nA | met |
-| powerdown_current_stretch | 20 nA, typical | 3.0 nA | | | met (stretch) |
-| wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.21 kohm | 0.79 kohm | 0.04 kohm | met |
-| model_sndr, model_thd_agreement | 45 dB, 3 dB | | | | not built, listed in signoff/pending |
-| logic and flow rows | | | | | not built, listed in signoff/pending |
+| Row | Limit | typical | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
+| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.0 dBc | -70.5 dBc | -92.2 dBc | extracted core, schematic DAC | met |
+| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.90 V | 1.78 V | 2.09 V | extracted core, schematic blocks | met, 6 mV of margin at fast_hot |
+| comparator_offset (ten seeds) | +-6 mV | -0.81 to 3.29 mV | -0.95 to 3.33 mV | -0.55 to 3.58 mV | schematic | met |
+| analog_power (AVDD plus VREF) | 10 uW | 6.07 uW | | | extracted core, schematic blocks | met at typical |
+| powerdown_current (AVDD plus VREF, 1 to 3 us after PD) | 0.5 uA | 2.7 nA | 224 nA | 5.9 nA | extracted core, schematic blocks | met (1) |
+| powerdown_current_stretch | 20 nA, typical | 2.7 nA | | | extracted core, schematic blocks | met (stretch) |
+| wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
+| reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.089 kohm | 0.146 kohm | 0.074 kohm | schematic | met |
+| sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.50 ns | 1.03 ns | 0.39 ns | extracted | met |
+| model_sndr, model_thd_agreement | 45 dB, 3 dB | | | | | not built, listed in signoff/pending |
+| logic and flow rows | | | | | | not built, listed in signoff/pending |
 
-(1) The specification states power at typical only. The other corners come from `signoff sim signoff/lentil_sar.toml power --corner slow_cold,fast_hot`.
+(1) At slow_cold the figure is the keepers still lifting TOP and REFN to VREF inside the bench's window, not leakage. A scratch run of the same deck at slow_cold, extended to 40 us and averaged from 35 to 40 us, gave 0.21 nA.
 
-The stress bench judges every instant from the first clock edge at 10 ns on. Before that the cosimulated logic has not evaluated, and the operating point holds every logic output low, a state the logic never takes.
+The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale. Before commit df0f0db both conversions sampled full scale by mistake, so the stress figures of earlier runs do not cover a low input.
+
+The analog configuration `signoff run signoff/lentil_sar_sampler.toml` judges the drawn core alone: zero DRC errors in Magic's and KLayout's decks, an LVS match (130 devices and 24 ports), the capacitance-only extraction (497 fF of wiring) and the row sampler_ron_c. It ended SIGNOFF PASS in the same CI run, and its planted fault layout_boot_tap_avdd (the BOOT well tap dropped to the AVDD track) fails LVS.
 
 Other figures of the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| worst Ron x C of a segment, VIN 0 to 1.2 V (sampler bench) | 0.44 ns | 0.72 ns | 0.38 ns |
-| DAC gain k at TOP (sampler bench) | 0.961 | 0.967 | 0.952 |
-| TOP range during conversions and power-down (stress bench) | 0.44 to 1.23 V | 0.28 to 1.21 V | 0.34 to 1.26 V |
+| DAC gain k at TOP (sampler bench) | 0.964 | 0.970 | 0.956 |
+| TOP range during conversions and power-down (stress bench) | 0.43 to 1.52 V | 0.43 to 1.49 V | 0.42 to 1.54 V |
 
-The sampler bench's Ron x C counts the array units only. With the wire estimate and the ballast MIM on the small plates, the worst segment is BOT1 at about 1.5 ns at slow_cold (23.6 kohm on 63 fF), still under the 2 ns rule.
+Runs outside CI, each recorded with what generated it:
 
-`make offset-seeds` converts the nine levels at typical with the comparator bench's ten mismatch seeds (all devices mismatched). All 90 conversions were within 1 LSB (row conversion_seeds, limit 1.5 LSB), recorded in doc/runs/offset_seeds.log.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. It ran on commit af277b8 (doc/runs/crossings.log): conversion 0 LSB at levels 3, 127 and 252, wake 0 LSB, comparator offset 0.76 to 0.98 mV, reset-gate spread at most 0.19 kohm and Ron x C at most 1.57 ns were met at all four. Its stress bench was rerun on the corrected bench with the upper-plate ballast (doc/runs/crossings_stress.log) and misses at ss, -40 C, 1.98 V with 2.114 V, which is listed in signoff/pending. signoff sim prints "on the schematic" in these logs, but lsar_sampler is the extraction.
+- `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added. All 270 codes were exact (doc/runs/offset_seeds.log).
 
-The planted fault charger_pulldown_thin (the charger gate's pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run.
+The planted fault reset_charger_pulldown_thin (the reset doubler's charger pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run. The older fault charger_pulldown_thin patches the schematic of lsar_boost, which no bench simulates now that the core is extracted, so it is not caught and is listed in signoff/pending.
 
 ## Sign-off
 
-The project is judged by the machine's `signoff` command, which this project needs and does not contain. `signoff run signoff/lentil_sar.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed, with its reason, in signoff/pending.
+The project is judged by the machine's `signoff` command, which this project needs and does not contain. `signoff run signoff/lentil_sar.toml` runs every bench at the three corners of the specification and holds each figure to its limit, and `signoff run signoff/lentil_sar_sampler.toml` judges the drawn sampling core (DRC, LVS, extraction and its own row). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed, with its reason, in signoff/pending.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog and `signoff` installed.
+Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Magic, netgen, KLayout and `signoff` installed (gdstk and the Python packages come from PyPI into build/venv).
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the control logic for cosimulation and converts the nine DC levels at the typical corner, printing each code and its error |
 | `make test` | runs the known-answer tests of the measurement code |
 
-Other targets are `make signoff` (the whole sign-off), `make gmid` (the gm/ID tables in gmid/, from the kit's models) and `make offset-seeds` (the nine levels at typical with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log).
+Other targets are `make signoff` (the whole sign-off), `make gds` (the drawn core, build/gds/lsar_sampler.gds), `make gmid` (the gm/ID tables in gmid/, from the kit's models), `make offset-seeds` (the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log) and `make crossings` (each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log).
 
-The design notes are in doc/notes/, the review of the plan in doc/design_review.rst and the datasheet in doc/datasheet.md.
+The design notes are in doc/notes/, the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the drawn core in doc/layout_lsar_sampler.png.

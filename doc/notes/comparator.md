@@ -82,4 +82,4 @@ With the stress bench judging every instant and the crossings run, three compara
 - fn rose to 2.07 V at CKC rise, because the input pair pushes channel charge into its drains as the tail falls. The drain holders went from 0.42 um to 0.6 um. At 0.84 um their release step took fp to 2.05 V instead.
 - fp fell to -0.09 V at ss, -40 C and 1.98 V when the code returned to 128 at the end of a conversion. TOP then falls by up to 0.74 V just as the reset starts, and the input device still conducts. The CKC-gated pull-ups went from 0.6 um to 1.2 um, which halves the dip.
 
-The comparator's devices now see at most 2.06 V at every corner and crossing that was run.
+In the stress bench as it then was, the comparator's devices saw at most 2.06 V at every corner and crossing. Once the bench's first conversion sampled 0 V as intended, the latch NMOS xnlp and xnln read 2.09 V at fast_hot in the CI run on commit e4659a3, when TOP sits near 1.5 V in the MSB decision.

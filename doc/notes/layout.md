@@ -4,7 +4,7 @@ The core is drawn by layout/lsar_sampler.py with gdstk, from shape functions in 
 
 ## Wiring against the estimates
 
-The extraction adds 497 fF of wiring. GATE carries 41 fF against the 8 fF estimate of the schematic, mostly from the met1 gate straps of the 66 thick fingers and the trunk that joins them, and VIN carries 53 fF against 5 fF. The boost ratio falls from about 0.87 to 0.83, and the worst Ron x C of a segment rises from 0.69 ns on the schematic to 1.03 ns at slow_cold, still under 2 ns. Held-sample THD on the extraction is -71.9 dBc at slow_cold against -73.6 dBc on the schematic.
+The extraction adds 497 fF of wiring. GATE carries 41 fF against the 8 fF estimate of the schematic, mostly from the met1 gate straps of the 66 thick fingers and the trunk that joins them, and VIN carries 53 fF against 5 fF. The boost ratio falls from about 0.87 to 0.83, and the worst Ron x C of a segment rises from 0.69 ns on the schematic to 1.03 ns at slow_cold, still under 2 ns. Held-sample THD on the extraction is -70.5 dBc at slow_cold in the CI run on commit e4659a3, against -73.6 dBc on the schematic.
 
 ## PD_A coupled into spl_n
 
