@@ -114,6 +114,18 @@ class Row:
     def gate(self, net, mos, x):
         self.stub(net, x, middle(mos.gate))
 
+    def gates(self, net, nmos, pmos, x):
+        """One input on the nfet and the pfet of a column."""
+        self.gate(net, nmos, x)
+        self.gate(net, pmos, x)
+
+    def output(self, net, x, y, loads, anchors):
+        """A riser to the output's MIM, when the gate has one."""
+        if net in loads:
+            self.riser(net, x, y)
+            anchors[net] = x
+        return anchors
+
     def drains(self, net, mos, strips_of_net, y=None):
         """Vias on the given strips of one net, a met2 bus over them, and a stub at the first."""
         y = middle(mos.diff) if y is None else y
@@ -144,12 +156,8 @@ def inverter(row, x, a, y, wn=0.42, wp=0.84, l=LENGTH, loads=()):
     x_out, _ = row.drains(y, n, n_strips[1::2])
     _, y_p = row.drains(y, p, p_strips[1::2])
     x_in = x + INPUT_AT
-    row.gate(a, n, x_in)
-    row.gate(a, p, x_in)
-    anchors = {}
-    if y in loads:
-        row.riser(y, x_out, y_p)
-        anchors[y] = x_out
+    row.gates(a, n, p, x_in)
+    anchors = row.output(y, x_out, y_p, loads, {})
     right = max(n.diff[2], p.diff[2])
     return right, {"a": x_in, "y": x_out}, anchors
 
@@ -184,14 +192,9 @@ def nand2(row, x, a, b, y, mid, wn=0.84, wp=0.84, loads=()):
     x_out, _ = row.drains(y, na, na_strips[1::2], y_out)
     _, y_p = row.drains(y, pa, pa_strips[1::2])
     row.drains(y, pb, pb_strips[1::2])
-    row.gate(b, nb, x + INPUT_AT)
-    row.gate(b, pb, x + INPUT_AT)
-    row.gate(a, na, x_a + INPUT_AT)
-    row.gate(a, pa, x_a + INPUT_AT)
-    anchors = {mid: x_mid}
-    if y in loads:
-        row.riser(y, x_out, y_p)
-        anchors[y] = x_out
+    row.gates(b, nb, pb, x + INPUT_AT)
+    row.gates(a, na, pa, x_a + INPUT_AT)
+    anchors = row.output(y, x_out, y_p, loads, {mid: x_mid})
     right = max(na.diff[2], pa.diff[2])
     return right, {"a": x_a + INPUT_AT, "b": x + INPUT_AT, "y": x_out}, anchors
 
@@ -210,14 +213,9 @@ def nor2(row, x, a, b, y, mid, wn=0.42, wp=1.0, loads=()):
     row.riser(mid, x_mid, middle(link))
     row.drains(y, na, [na_s[1]])
     x_out, y_p = row.drains(y, pb, [pb_s[1]])
-    row.gate(a, na, x + INPUT_AT)
-    row.gate(a, pa, x + INPUT_AT)
-    row.gate(b, nb, x_b + INPUT_AT)
-    row.gate(b, pb, x_b + INPUT_AT)
-    anchors = {mid: x_mid}
-    if y in loads:
-        row.riser(y, x_out, y_p)
-        anchors[y] = x_out
+    row.gates(a, na, pa, x + INPUT_AT)
+    row.gates(b, nb, pb, x_b + INPUT_AT)
+    anchors = row.output(y, x_out, y_p, loads, {mid: x_mid})
     right = max(nb.diff[2], pb.diff[2])
     return right, {"a": x + INPUT_AT, "b": x_b + INPUT_AT, "y": x_out}, anchors
 
@@ -240,11 +238,8 @@ def nor3(row, x, a, b, c, y, upper, lower, spread, wn=0.42, wp=1.26, loads=()):
     x_out, _ = row.drains(y, ns[2], [nc[1]])
     _, y_p = row.drains(y, ps[2], [pc[1]])
     for net, column, n, p in zip((a, b, c), columns, ns, ps):
-        row.gate(net, n, column + INPUT_AT)
-        row.gate(net, p, column + INPUT_AT)
-    if y in loads:
-        row.riser(y, x_out, y_p)
-        anchors[y] = x_out
+        row.gates(net, n, p, column + INPUT_AT)
+    row.output(y, x_out, y_p, loads, anchors)
     right = max(ns[2].diff[2], ps[2].diff[2])
     return right, {"a": x + INPUT_AT, "b": columns[1] + INPUT_AT, "c": columns[2] + INPUT_AT, "y": x_out}, anchors
 
