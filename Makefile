@@ -5,7 +5,7 @@ PY := $(PYTHON_VENV)/bin/python
 RTL := rtl/lsar_ctrl.sv rtl/lsar_ctrl_cosim.sv
 LEVEL ?= 127
 
-.PHONY: all setup rtl gds gmid convert test signoff offset-seeds crossings clean
+.PHONY: all setup rtl gds plots gmid convert test signoff offset-seeds crossings clean
 
 all: rtl gds
 
@@ -30,6 +30,12 @@ gds: build/gds/lsar_sampler.gds
 build/gds/lsar_sampler.gds: $(wildcard layout/*.py) $(PYTHON_VENV)/.done
 	mkdir -p build/gds
 	$(PY) layout/lsar_sampler.py $@
+
+# PLOT OF THE DRAWN CORE
+plots: doc/layout_lsar_sampler.png
+
+doc/layout_lsar_sampler.png: build/gds/lsar_sampler.gds layout/plot.py
+	$(PY) layout/plot.py $< $@
 
 # GM/ID TABLES
 gmid: $(PYTHON_VENV)/.done

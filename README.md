@@ -98,6 +98,6 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, 
 | `make convert` | builds the control logic for cosimulation and converts the nine DC levels at the typical corner, printing each code and its error |
 | `make test` | runs the known-answer tests of the measurement code |
 
-Other targets are `make signoff` (the whole sign-off), `make gds` (the drawn core, build/gds/lsar_sampler.gds), `make gmid` (the gm/ID tables in gmid/, from the kit's models), `make offset-seeds` (the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log) and `make crossings` (each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log).
+Other targets are `make signoff` (the whole sign-off), `make gds` (the drawn core, build/gds/lsar_sampler.gds), `make plots` (doc/layout_lsar_sampler.png from that GDS), `make gmid` (the gm/ID tables in gmid/, from the kit's models), `make offset-seeds` (the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log) and `make crossings` (each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log).
 
 The design notes are in doc/notes/, the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the drawn core in doc/layout_lsar_sampler.png.
