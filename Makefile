@@ -5,7 +5,7 @@ PY := $(PYTHON_VENV)/bin/python
 RTL := rtl/lsar_ctrl.sv rtl/lsar_ctrl_cosim.sv
 LEVEL ?= 127
 
-.PHONY: all setup rtl gds plots gmid convert test signoff offset-seeds crossings clean
+.PHONY: all setup rtl gds plots gmid convert test signoff offset-seeds crossings flow clean
 
 all: rtl gds
 
@@ -31,11 +31,34 @@ build/gds/lsar_sampler.gds: $(wildcard layout/*.py) $(PYTHON_VENV)/.done
 	mkdir -p build/gds
 	$(PY) layout/lsar_sampler.py $@
 
-# PLOT OF THE DRAWN CORE
-plots: doc/layout_lsar_sampler.png
+# DATASHEET PLOTS
+# From bench runs kept in build/plots: the sampler bench and the model at slow_cold,
+# one conversion of level 127 at typical, and the drawn core's GDS.
+PLOT_RUNS := build/plots
+HELD_RUN := $(PLOT_RUNS)/sampler/spec/sampler/slow_cold
+MODEL_RUN := $(PLOT_RUNS)/model/spec/model/slow_cold
+CONVERSION_RUN := $(PLOT_RUNS)/conversion/spec/dc_levels/typical_level_127.0
+
+plots: doc/layout_lsar_sampler.png doc/spectrum_sampler.png
 
 doc/layout_lsar_sampler.png: build/gds/lsar_sampler.gds layout/plot.py
 	$(PY) layout/plot.py $< $@
+
+$(HELD_RUN)/held.csv:
+	signoff sim signoff/lentil_sar.toml sampler --corner slow_cold --out $(PLOT_RUNS)/sampler
+
+$(MODEL_RUN)/codes.csv:
+	signoff sim signoff/lentil_sar.toml model --corner slow_cold --out $(PLOT_RUNS)/model
+
+$(CONVERSION_RUN)/conversion.txt:
+	signoff sim signoff/lentil_sar.toml dc_levels --corner typical --at level=127 --out $(PLOT_RUNS)/conversion
+
+doc/spectrum_sampler.png: $(HELD_RUN)/held.csv $(MODEL_RUN)/codes.csv $(CONVERSION_RUN)/conversion.txt scripts/plots.py
+	$(PY) scripts/plots.py --held $(HELD_RUN) --model $(MODEL_RUN) --conversion $(CONVERSION_RUN) --out doc
+
+# CONTROL LOGIC THROUGH THE STOCK FLOW
+flow: $(PYTHON_VENV)/.done
+	$(PY) benches/flow.py
 
 # GM/ID TABLES
 gmid: $(PYTHON_VENV)/.done
