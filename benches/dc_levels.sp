@@ -20,8 +20,10 @@ vlevel level_node 0 {level}
 
 .control
 set num_threads=1
-save v(avdd) v(ready) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(level_node)
+save v(avdd) v(ready) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(level_node) v(xana.top) v(xana.refn) v(d7_d) v(d6_d) v(d5_d) v(d4_d) v(d3_d) v(d2_d) v(d1_d) v(d0_d)
 tran 1n 7.2u
+* for the datasheet's conversion plot (make plots)
+wrdata conversion.txt v(xana.top) v(xana.refn) v(d7_d) v(d6_d) v(d5_d) v(d4_d) v(d3_d) v(d2_d) v(d1_d) v(d0_d)
 let half = 0.5 * mean(v(avdd))
 meas tran t_ready when v(ready)=$&half rise=1
 let t_read = t_ready + 100e-9

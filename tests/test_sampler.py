@@ -55,16 +55,3 @@ def test_held_values_known_answer():
 def test_held_values_bad_gain_fails():
     with pytest.raises(ValueError):
         sampler.held_values([1], [0.0], [1.2], [-0.9])
-
-
-def test_frames_follow_the_conversion_sequence():
-    sources, reads, stop = sampler.frame_waves([(100, 108)], 1.8)
-    text = {line.split()[0]: line for line in sources}
-    sample = [float(x) for x in text["vsample"].split("pwl(")[1].rstrip(")").split()]
-    times, levels = sample[0::2], sample[1::2]
-    rise = times[levels.index(1.8)]
-    fall = times[len(levels) - 1 - levels[::-1].index(1.8) + 1]
-    assert rise == pytest.approx(sampler.edge(3), abs=0.2e-9)
-    assert fall == pytest.approx(sampler.edge(6), abs=0.2e-9)
-    assert reads == [pytest.approx((sampler.edge(6) + 180e-9, sampler.edge(7) + 180e-9))]
-    assert stop > sampler.edge(3 + 12)

@@ -1,0 +1,270 @@
+"""Converter decks driven by PWL logic, and the tracking sweep that measures tau(VIN)."""
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from rawfile import read_raw
+
+PERIOD = 1 / 2.4e6
+CYCLES = 12
+FIRST_EDGE = 11e-9          # clock pin crosses VDD/2 here
+LOGIC_DELAY = 0.5e-9        # clock pin to logic output
+READ_AFTER = 180e-9         # before the comparator clock would rise
+MAX_STEP = 20e-9
+SOURCE_RESISTANCE = 1e3
+BITS = ["bot7", "bot6", "bot5", "bot4", "bot3", "bot2", "bot1", "bot0", "botd"]
+WEIGHTS = [128, 64, 32, 16, 8, 4, 2, 1, 1]
+LOADS = ["lsar_analog", "lsar_dac", "lsar_reset", "lsar_vcm", "lsar_comp"]
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# SWEEP SETTINGS
+# Each level is held at code 128 after sampling and then has one bit toggled, which keeps TOP
+# inside 0.3 to 1.5 V: the MSB is cleared where TOP is highest, bits 5 and 6 are set where it
+# is lowest.
+SWEEP = [(0.0, 7), (0.1, 4), (0.2, 3), (0.4, 2), (0.6, 1), (0.8, 0), (1.0, 5), (1.2, 6)]
+PARK = 128
+RON_CURRENT_PER_UNIT = 50e-9    # test current per unit capacitor, so every segment drops about the same
+RAMP_STEP = 0.05                # VIN ramp into each level while tracking
+RAMP_TIME = 40e-9
+RAMP_START = 400e-9             # after SAMPLE rises
+UNIT_RAMP = 1e6                 # V/s on the stand-alone unit capacitor
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD + LOGIC_DELAY
+
+
+class Wave:
+    """A PWL logic waveform built from level changes at given times."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            self.points.append((time, self.points[-1][1]))
+            self.points.append((time + 100e-12, level))
+
+    def spice(self, vdd):
+        return " ".join(f"{t:.6e} {vdd * v:g}" for t, v in self.points)
+
+
+def frame_waves(codes, vdd, start_edge=3):
+    """Logic outputs for one frame per (code, stepped code), as lsar_ctrl sequences them."""
+    waves = {"sample": Wave(0), "cmp_en": Wave(0), "pda": Wave(1), "split": Wave(1)}
+    bits = [Wave(1 if bit == 7 else 0) for bit in range(8)]
+
+    def put(word, time):
+        for bit in range(8):
+            bits[bit].set(time, (word >> bit) & 1)
+
+    waves["pda"].set(edge(1), 0)
+    reads = []
+    for frame, (code, stepped) in enumerate(codes):
+        base = start_edge + frame * CYCLES
+        waves["split"].set(edge(base), 0)
+        waves["sample"].set(edge(base), 1)
+        waves["sample"].set(edge(base + 3), 0)
+        put(code, edge(base + 3))
+        put(stepped, edge(base + 4))
+        waves["split"].set(edge(base + 11), 1)
+        put(128, edge(base + 11))
+        reads.append((edge(base + 3) + READ_AFTER, edge(base + 4) + READ_AFTER))
+    end = edge(start_edge + len(codes) * CYCLES + 1)
+    sources = [f"v{name} {name}_d 0 pwl({wave.spice(vdd)})" for name, wave in waves.items()]
+    sources += [f"vd{bit} d{bit}_d 0 pwl({bits[bit].spice(vdd)})" for bit in range(8)]
+    return sources, reads, end
+
+
+def netlist_lines(root):
+    """The sign-off header and netlist, the blocks that load the core, and the kit's buffers."""
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+            *(f".include {root}/analog/{block}.spice" for block in LOADS),
+            f".include {os.environ['PDK_ROOT']}/{STANDARD_CELLS}"]
+
+
+def deck(netlist, sources, vin_source, extra, saves, stop, options, output, title="converter"):
+    return "\n".join([
+        f"* {title}",
+        *netlist,
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {vdd}",
+        "vvref vref_src 0 {vref}",
+        "rvref vref_src vref 100",
+        vin_source,
+        f"rvin vin_src vin {SOURCE_RESISTANCE:g}",
+        # The clock pin is held low and CMP_EN never rises, so the comparator
+        # stays in reset as it does at the sampling instant. The held value is
+        # read before it would fire, and the run is several times faster.
+        "vclk clk_src 0 0",
+        "rclk clk_src clk 50",
+        "vpdpin pd 0 0",
+        "vstartpin start 0 0",
+        *sources,
+        "xana vin vref clk pd start clk_d pd_d start_d cmp_d sample_d cmp_en_d split_d pda_d",
+        "+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d avdd dvdd 0 lsar_analog",
+        *extra,
+        f".options {options}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save " + " ".join(saves),
+        f"tran 10n {stop:.6e} 0 {MAX_STEP:g}",
+        f"write {output}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(text, folder, name):
+    """Runs one deck with ngspice in the folder and returns its raw file's names and data."""
+    path = folder / f"{name}.cir"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
+                              cwd=folder)
+    raw = folder / f"{name}.raw"
+    if done.returncode != 0 or not raw.exists():
+        sys.exit(f"ngspice failed on {name}, see {log}")
+    names, data = read_raw(raw)
+    raw.unlink()
+    return names, data
+
+
+def at(names, data, net, time):
+    key = net if net.startswith("i(") else f"v({net})"
+    if key not in names:
+        raise KeyError(f"{key} is not in the raw file")
+    return float(np.interp(time, data[:, 0], data[:, names.index(key)]))
+
+
+def ramp_start_level(level):
+    """Each level is approached from inside the input range."""
+    return level + RAMP_STEP if level < 0.6 else level - RAMP_STEP
+
+
+def sweep_source(levels):
+    """VIN for the sweep: in each frame a ramp into the level while tracking, then flat."""
+    points = [(0.0, ramp_start_level(levels[0]))]
+    for frame, level in enumerate(levels):
+        base = 3 + frame * CYCLES
+        start = ramp_start_level(level)
+        ramp = edge(base) + RAMP_START
+        points += [(edge(base - 1), start), (ramp, start), (ramp + RAMP_TIME, level),
+                   (edge(base + 5), level)]
+    return "vvin vin_src 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def sweep_frames(plan=SWEEP):
+    """Times of each frame's readings in the sweep."""
+    frames = []
+    for frame, (level, bit) in enumerate(plan):
+        base = 3 + frame * CYCLES
+        ramp = edge(base) + RAMP_START
+        frames.append({
+            "level": level,
+            "bit": bit,
+            "slope": (level - ramp_start_level(level)) / RAMP_TIME,
+            "static": ramp - 2e-9,
+            "ramped": ramp + RAMP_TIME - 0.5e-9,
+            "ron": edge(base + 3) - 5e-9,
+            "before_step": edge(base + 3) + READ_AFTER,
+            "after_step": edge(base + 4) + READ_AFTER,
+            "hold_end": edge(base + 10) + READ_AFTER,
+        })
+    return frames
+
+
+def sweep(folder, root, vdd, plan=SWEEP):
+    """Tracking and hold of the whole converter at each level: Ron, tau terms, bit steps and droop."""
+    levels = [level for level, _bit in plan]
+    sources, _reads, stop = frame_waves([(PARK, PARK ^ (1 << bit)) for _level, bit in plan], vdd)
+    extra = [f"iron{k} xana.{bit} 0 {RON_CURRENT_PER_UNIT * weight:g}" for k, (bit, weight) in
+             enumerate(zip(BITS, WEIGHTS))]
+    # a lone unit capacitor of the array, to read the corner's capacitance
+    extra += ["vunit unit_src 0 pwl(0 0 1u 1)", "vunitsense unit_src unit 0",
+              "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1"]
+    saves = ["v(vin)", "v(vin_src)", "v(vref)", "v(xana.top)", "v(xana.refn)", "v(xana.vcm)",
+             "i(vunitsense)"] + [f"v(xana.{bit})" for bit in BITS]
+    options = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+    names, data = run(deck(netlist_lines(root), sources, sweep_source(levels), extra, saves, stop,
+                           options, "sweep.raw", "tracking sweep"), folder, "sweep")
+    return sweep_figures(names, data, sweep_frames(plan))
+
+
+def sweep_figures(names, data, frames):
+    """Segment resistances, the tau terms, one bit's step and the hold droop at each level."""
+    unit = at(names, data, "i(vunitsense)", 0.5e-6) / UNIT_RAMP
+    if not unit > 0:
+        raise ValueError(f"unit capacitance {unit} is not positive")
+    rows = []
+    for frame in frames:
+        slope = frame["slope"]
+
+        def ramped(plus, minus):
+            change = (at(names, data, plus, frame["ramped"]) - at(names, data, minus, frame["ramped"])) - \
+                     (at(names, data, plus, frame["static"]) - at(names, data, minus, frame["static"]))
+            return change / slope
+
+        resistances = []
+        for bit, weight in zip(BITS, WEIGHTS):
+            drop = at(names, data, "vin", frame["ron"]) - at(names, data, f"xana.{bit}", frame["ron"])
+            resistances.append(drop / (RON_CURRENT_PER_UNIT * weight))
+        reference = at(names, data, "vref", frame["before_step"])
+        before = at(names, data, "xana.top", frame["before_step"]) - at(names, data, "xana.refn", frame["before_step"])
+        after = at(names, data, "xana.top", frame["after_step"]) - at(names, data, "xana.refn", frame["after_step"])
+        end = at(names, data, "xana.top", frame["hold_end"]) - at(names, data, "xana.refn", frame["hold_end"])
+        change = (PARK ^ (1 << frame["bit"])) - PARK
+        step = (after - before) * np.sign(change)
+        gain = step / (abs(change) * reference / 256)
+        rows.append({
+            "level": frame["level"],
+            "resistances": resistances,
+            "tau_source": ramped("vin_src", "vin"),
+            "tau_top": ramped("xana.top", "xana.vcm"),
+            "bit": frame["bit"],
+            "bit_step": step / reference,
+            "gain": gain,
+            # TOP above REFN reads as a lower input, so the input-referred droop has the other sign
+            "droop": -(end - after) / gain / (frame["hold_end"] - frame["after_step"]),
+            "top": at(names, data, "xana.top", frame["after_step"]),
+        })
+    return unit, rows
+
+
+def segment_tau(resistances, unit):
+    """tau_seg = sum_i (C_i / C_tot) * Ron_i * C_i, the segments' share of the sampled charge's lag."""
+    total = sum(WEIGHTS) * unit
+    return sum(weight * unit / total * resistance * weight * unit
+               for resistance, weight in zip(resistances, WEIGHTS))
+
+
+def tau_table(unit, rows):
+    """tau(VIN) = R_s * C_in(VIN) + tau_seg(VIN) + R_reset * C_tot at each swept level."""
+    rows = sorted(rows, key=lambda row: row["level"])
+    levels = np.array([row["level"] for row in rows])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("swept levels repeat")
+    taus = np.array([row["tau_source"] + segment_tau(row["resistances"], unit) + row["tau_top"]
+                     for row in rows])
+    return levels, taus
+
+
+def dac_weights(rows):
+    """Bit weights in units and the gain k from each bit's step at TOP.
+
+    step_b = k w_b / 256 (as a fraction of VREF), and the dummy is taken equal to bit 0, so
+    k = sum_b step_b + step_0 and w_b = 256 step_b / k.
+    """
+    steps = {row["bit"]: row["bit_step"] for row in rows}
+    if sorted(steps) != list(range(8)):
+        raise ValueError(f"bit steps found for bits {sorted(steps)}, not 0 to 7")
+    if min(steps.values()) <= 0:
+        raise ValueError("a bit step is not positive")
+    gain = sum(steps.values()) + steps[0]
+    weights = np.array([256 * steps[bit] / gain for bit in range(7, -1, -1)])
+    return weights, gain
