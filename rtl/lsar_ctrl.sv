@@ -1,4 +1,5 @@
 // Successive-approximation control for lentil-sar, with power-down and wake.
+`default_nettype none
 module lsar_ctrl (
     input  logic       clk,
     input  logic       pd,         // asynchronous, active high
@@ -100,3 +101,5 @@ module lsar_ctrl (
         end
 
 endmodule
+
+`default_nettype wire
