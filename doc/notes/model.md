@@ -1,0 +1,35 @@
+# Converter model notes
+
+The model is the numpy and scipy package in model/. It converts a coherent sine of 4096 samples (1987 cycles, 97.02 kHz at 200 kS/s) sample by sample and takes the SNDR from an FFT of the codes. Each effect is one function in model/converter.py:
+
+- The held value is VIN − τ(VIN)·dVIN/dt at the sampling instant, with τ(VIN) from a cubic spline through the simulated table.
+- kT/C noise of the whole array, σ = √(kT/C), one draw per sample.
+- The search uses the simulated bit weights with the kit's MIM mismatch drawn on top, C_i = n_i·C_u·(1 + σ_u/√n_i·z).
+- Every decision gets the comparator's offset and a fresh noise draw.
+- The held value droops between decisions by rate(VIN)·t_j, where t_j is the time of decision j after the sampling instant.
+
+## Parameters from the corner
+
+The model bench (benches/model_sndr.py, bench `model`) simulates the blocks at the corner it is given and derives every parameter from those runs. Nothing is shared with other benches and nothing is cached.
+
+| Parameter | Run | How it is read |
+|---|---|---|
+| τ(VIN) at eight levels from 0 to 1.2 V | tracking sweep: the whole analog top with the extracted core, PWL logic, eight frames | τ = R_s·C_in(VIN) + Σ (C_i/C_tot)·Ron_i(VIN)·C_i + R_reset·C_tot. Ron_i is the drop across each segment under a test current of 50 nA per unit. The source term and the reset-gate term come from a 0.05 V ramp into each level while tracking: the lag across the 1 kΩ source and TOP's rise over VCM, each divided by the ramp rate |
+| Unit capacitance C_u | same run | the current into a lone 2.1 x 2.1 um MIM under a 1 V/us ramp |
+| Bit weights and the gain k | same run | each frame toggles one bit after sampling and reads TOP − REFN 180 ns after each code. The dummy is taken equal to bit 0 |
+| Droop rate(VIN) | same run | TOP − REFN over cycles 4 to 10 of each frame, referred to the input through k |
+| Comparator offset | the comparator bench's circuit (DAC, replica, reservoir, reset gates), ten bisection steps of a VREF step at code 128 | TOP − REFN at the flip, referred to the input through k |
+| Comparator noise | `.noise` of lsar_comp with CKC high and its drains held 0.175 V under AVDD by 1 H inductors for the operating point | σ = √(S_in/(2·T_int)), where S_in is the mean input-referred density from 10 to 100 MHz and T_int the time from the drain release to the drains' mean falling 0.35 V, from the offset run. This is an estimate: ngspice has no periodic noise analysis |
+| MIM mismatch σ_u | the kit's cap_mim_m3_1 model | czero carries AGAUSS(0, 1, 1)·2.8 %/√(w_c·l_c), with w_c = w − 0.025 um, which gives 1.35 % for one unit |
+
+The bench prints model.sndr_db with every term of the error budget as an rms error at the input (`*_uv`). The quantisation term is the noise-free model with the simulated weights, so it carries their error from wiring and parasitics as well. The terms leave out DC and the signal bin, so offset and gain do not count.
+
+The sampler bench prints sampler.model_gap_db. It runs the same tracking sweep, builds τ(VIN) the same way and feeds the 64 sampling instants of its own sine record through the model's held-value function, so the two THD figures compare one record.
+
+## Failures met
+
+**Ron alone does not explain the quieter corners.** With τ taken from the segments' Ron·C alone, the model's THD of the sampler bench's record is 5.8, 3.3 and 7.3 dB below the extracted core's at typical, slow_cold and fast_hot (a scratch computation from the Ron values that `signoff sim signoff/lentil_sar.toml sampler -j 3` printed in a run made while the model was written, before the CI run). The 1 kΩ bench source drives the array, C3's bottom plate through the CMOS pair and the junctions of the switches while tracking, about 3.4 pF in all, and the top-plate reset gate carries the array's current into VCM. The ramp in each sweep frame measures both as lags. With them in τ(VIN) the same runs give gaps of 2.1, 2.7 and 2.5 dB (the limit is 3 dB). The model still reads quieter than the transistors at every corner, so a small nonlinear term is missing. We have not found it.
+
+**A bench file named after the package.** The bench script was first benches/model.py. The benches folder comes first on the path, so `import model` found the script and the sampler bench failed to import. The script is benches/model_sndr.py.
+
+**The kit root.** The MIM mismatch is read from the kit at run time. The first bench run passed $PDK_ROOT where the kit's own folder (sky130A) was meant, and failed on the missing file, as it must.
