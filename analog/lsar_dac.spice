@@ -350,7 +350,7 @@ XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
-XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/16 of the pull-up in W/L
+XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1/8 of the pull-up in W/L, the largest plate held low while TOP falls in the MSB decision, at 0.42 um it reached -0.13 V at ss -40C and 1.98 V
 
 * bit 4
 XRD4 D4_A DF4 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ 100 kohm, 8 fF of gates

@@ -186,8 +186,9 @@ ranges. Each case below was mended before the sampling core was drawn.
      - Every code input goes through sky130_fd_pr__res_high_po_0p35 (20 to
        100 kohm, about 0.9 ns with the gates behind it), which ngspice models
        with its temperature coefficient and its noise. The driver skew at PHD
-       rise is 0.17 ns or less at the AVDD/2 crossing at every corner and
-       crossing (0.39 ns before).
+       rise was 0.17 ns or less at the AVDD/2 crossing at every corner and
+       crossing (0.39 ns before), and 0.19 ns at slow_cold once the bit 5
+       pull-down was doubled (C7).
      - skew checked in a scratch bench at the three corners and the four
        crossings; dc_levels, stress and make crossings
    * - C4
@@ -226,7 +227,10 @@ ranges. Each case below was mended before the sampling core was drawn.
      - serious
      - VIN now jumps after the first sample. Ballast MIMs of about 135 fF on
        BOT3 to BOT7 take the hold-edge dip to -0.09 V. At ss, -40 C and
-       1.98 V BOT5 still dips in the MSB decision (2.114 V), which is open.
+       1.98 V BOT5 then still dipped to -0.134 V in the MSB decision
+       (2.114 V), because the MSB pull-down outruns the bit 6 pull-up and TOP
+       overshoots. The bit 5 pull-down is now 0.84/0.3 um, which takes that
+       crossing to 2.0895 V, set by the comparator.
      - stress bench at every corner (2.09 V at fast_hot), and the crossing
        stress rerun in doc/runs/crossings_stress.log
 

@@ -91,13 +91,24 @@ The project is judged by the machine's `signoff` command, which this project nee
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Magic, netgen, KLayout and `signoff` installed (gdstk and the Python packages come from PyPI into build/venv).
+Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts (in $FLOW_HOME), Magic, netgen, KLayout and `signoff` installed (gdstk and the Python packages come from PyPI into build/venv).
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the control logic for cosimulation and converts the nine DC levels at the typical corner, printing each code and its error |
-| `make test` | runs the known-answer tests of the measurement code |
+| `make test` | runs the known-answer tests of the model, the measurement code and the bench scripts |
 
-Other targets are `make signoff` (the whole sign-off), `make gds` (the drawn core, build/gds/lsar_sampler.gds), `make plots` (doc/layout_lsar_sampler.png from that GDS), `make gmid` (the gm/ID tables in gmid/, from the kit's models), `make offset-seeds` (the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log) and `make crossings` (each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log).
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the whole sign-off of signoff/lentil_sar.toml |
+| `make gds` | the drawn core, build/gds/lsar_sampler.gds |
+| `make flow` | the control logic through the stock OpenROAD flow on sky130hd, in build/flow |
+| `make plots` | the datasheet's plots in doc/, from bench runs kept in build/plots (the sampler bench at slow_cold, the model at fast_hot, one conversion at typical) and from the GDS |
+| `make linearity` | the model's long records at fast_hot (ramp INL and DNL over 200 capacitor seeds, a 65536-point spectrum), recorded in doc/runs/linearity.log with two plots in doc/ |
+| `make offset-seeds` | the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log |
+| `make crossings` | each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log |
+| `make gmid` | the gm/ID tables in gmid/, from the kit's models |
 
 The design notes are in doc/notes/, the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the drawn core in doc/layout_lsar_sampler.png.

@@ -58,3 +58,29 @@ The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their 
 
 The stress bench was meant to convert 0 V and then full scale, but its first sample was taken after VIN had already jumped, so every conversion it ran sampled 1.2 V. Once the jump was moved after the first sample, the pull-ups of bits 7 to 3 saw 2.16 V at fast_hot. After the reset gate opens, the thick segments turn off and put their channel charge on every plate and on TOP together, which all float until PHD rises about 2 ns later. With VIN at 0 V the plates went to -0.16 V. A MIM of about 135 fF (8 x 8 um) from each of BOT3 to BOT7 to VSS takes the dip to -0.09 V in a scratch run of the same deck. Slowing the gate line's fall would send more of the charge back to VIN, but it also delays the moment the switch is off against PHD, so the ballast was chosen. The plates' extra load does not enter the conversion.
 
+## BOT5 below VSS in the MSB decision at high supply
+
+At ss, -40 C and AVDD 1.98 V the stress bench read 2.114 V across the bit 5 pull-up and pull-down (`signoff sim scripts/crossings.toml stress --corner slow_cold_high`). In the MSB decision of the 0 V conversion the code steps from 128 to 64, so BOT7 falls and BOT6 rises while bits 5 to 0 are held at VSS. The MSB pull-down has AVDD on its gate. At ss, -40 C it sinks 0.41 mA at 1.98 V against 0.26 mA at 1.62 V, while the bit 6 pull-up has only VREF across its gate and sources at most 0.15 mA at either supply. DN7 and UP6 switched within 0.05 ns of each other, but BOT7 had fallen to 0.34 V when BOT6 had only reached 0.04 V. TOP fell from 1.42 V to 0.99 V in about 3 ns, 0.2 V past its final 1.19 V, and every plate held by a pull-down followed it. BOT5 is the largest of these plates, and its 0.42 / 0.3 um pull-down (3 kohm) could not hold it against 323 fF of coupling with only the 135 fF ballast beside it. BOT5 reached -0.134 V, BOT4 -0.113 V and BOT3 -0.088 V. At AVDD = 1.62 V a plate would have to fall 0.48 V below VSS to reach the limit, so only the high-supply crossings come close.
+
+We made two attempts. Each was checked with the crossing run above and with the stress bench at fast_hot.
+
+- The MSB pull-down was cut from 0.8 um to 0.6 um wide, so that at 1.98 V it sinks 0.29 mA, twice the bit 6 pull-up current, and BOT7 falls no faster than BOT6 rises. The crossing read 2.089 V, now set by the comparator, and BOT5 dipped to -0.091 V. At fast_hot the pull-ups are the stronger devices, and there BOT6 rose ahead of BOT7, TOP went up to 1.61 V (1.54 V before) and the comparator's latch NMOS saw 2.100 V (`signoff sim signoff/lentil_sar.toml stress --corner fast_hot`, 2.094 V before). The same supply thus bounds TOP's slope from both sides at the two process ends, and the 0.8 um device was restored.
+- The bit 5 pull-down was doubled to 0.84 / 0.3 um, 1/8 of its pull-up in W/L. The crossing read 2.0895 V, set by the comparator (2.089 V at its decision, unchanged). BOT5 now dips to -0.077 V, and BOT4 at -0.109 V is the lowest plate (2.089 V across the bit 4 pull-up). This design was kept.
+
+Doubling the bit 4 stack as well took BOT4 to -0.064 V in a scratch copy of the slow_cold_high deck. It left the crossing at the comparator's 2.089 V, so it was not kept.
+
+With the kept design we reran the stress bench at the corners and the crossings and converted the end levels. The stress runs are `signoff sim signoff/lentil_sar.toml stress --corner X` and `signoff sim scripts/crossings.toml stress -j 4`, and the conversions are `signoff sim signoff/lentil_sar.toml dc_levels --corner X --at level=N`. The old figures of the last three crossings are those of the recorded crossing stress rerun.
+
+| Run | Before | After |
+|---|---|---|
+| stress, typical | 1.8974 V | 1.8975 V |
+| stress, slow_cold | 1.7766 V | 1.7766 V |
+| stress, fast_hot | 2.0937 V | 2.0932 V |
+| stress, ss -40 C 1.98 V | 2.1136 V | 2.0895 V |
+| stress, ff 105 C 1.62 V | 1.7374 V | 1.7323 V |
+| stress, ss -40 C 1.62 V, passives low | 1.7766 V | 1.7766 V |
+| stress, ff 105 C 1.98 V, passives high | 2.0945 V | 2.0940 V |
+| dc_levels, slow_cold, levels 3 and 252 | not rerun | codes 3 and 252 (0 LSB) |
+| dc_levels, fast_hot, levels 3 and 252 | not rerun | codes 3 and 252 (0 LSB) |
+
+The stronger pull-down moves little else. TOP's lowest point at ss, -40 C and 1.98 V dropped from 0.345 V to 0.321 V, at the hold of the full-scale sample where bits 6 to 0 fall together. The ten-seed comparator offset at fast_hot spans -0.62 to 3.51 mV, against -0.55 to 3.58 mV with the previous DAC in a copy of the configuration (`signoff sim signoff/lentil_sar.toml comparator --corner fast_hot`). The doubled gate delays DN5 by about 0.02 ns at PHD rise, and in a scratch run the driver spread at the AVDD/2 crossing became 0.19 ns at slow_cold (0.17 ns before).
