@@ -78,7 +78,8 @@ def main():
     # LONG RECORDS (make linearity)
     if "--long" in sys.argv[1:]:
         import linearity
-        linearity.main(["--out", str(folder)], parameters=parameters)
+        label = f"(model, {os.environ['SIGNOFF_CORNER']}, make linearity)"
+        linearity.main(["--out", str(folder), "--label", label], parameters=parameters)
 
 
 if __name__ == "__main__":

@@ -81,11 +81,11 @@ def long_spectrum(params, seed, points=LONG_POINTS, cycles=LONG_CYCLES):
 
 
 # FIGURES
-def plot_linearity(codes, dnl, inl, seed, path):
+def plot_linearity(codes, dnl, inl, seed, path, label=""):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.step(codes, dnl, where="mid", linewidth=0.8)
     top.set_ylabel("DNL (LSB)")
-    top.set_title(f"Slow ramp, capacitor seed {seed}")
+    top.set_title(f"Slow ramp, capacitor seed {seed} {label}".strip())
     bottom.plot(codes, inl, linewidth=0.8)
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
@@ -96,7 +96,7 @@ def plot_linearity(codes, dnl, inl, seed, path):
     plt.close(figure)
 
 
-def plot_spectrum(frequency, relative, figures, path):
+def plot_spectrum(frequency, relative, figures, path, label=""):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     floor = np.maximum(relative[1:], 1e-16)
     axis.plot(frequency[1:] / 1e3, 10 * np.log10(floor), linewidth=0.4)
@@ -104,7 +104,7 @@ def plot_spectrum(frequency, relative, figures, path):
     axis.set_ylabel("power (dBc)")
     axis.set_ylim(-140, 5)
     axis.set_title(f"{len(frequency) * 2 - 2} points, SNDR {figures['sndr_db']:.2f} dB, "
-                   f"SFDR {figures['sfdr_db']:.1f} dB")
+                   f"SFDR {figures['sfdr_db']:.1f} dB {label}".strip())
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -121,6 +121,7 @@ def main(argv=None, parameters=None):
     parser.add_argument("--points-per-code", type=int, default=POINTS_PER_CODE)
     parser.add_argument("--points", type=int, default=LONG_POINTS)
     parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
+    parser.add_argument("--label", default="", help="added to the plot titles")
     arguments = parser.parse_args(argv)
     params = load_parameters(parameters if parameters is not None else arguments.parameters)
     if arguments.seeds < 1 or arguments.points_per_code < 1:
@@ -140,14 +141,14 @@ def main(argv=None, parameters=None):
         print(f"{name}_max_lsb_worst = {values.max():.4f}")
         print(f"{name}_worst_seed = {worst_seed(seeds, values)}")
     print(f"missing_codes_max = {missing.max()}")
-    plot_linearity(*curves[seeds.index(worst)], worst, out / "linearity_worst_seed.png")
+    plot_linearity(*curves[seeds.index(worst)], worst, out / "linearity_worst_seed.png", arguments.label)
 
     # LONG SPECTRUM
     figures, frequency, relative = long_spectrum(params, arguments.seed, arguments.points, arguments.cycles)
     print(f"long_points = {arguments.points}")
     for name, value in figures.items():
         print(f"long_{name} = {value:.3f}")
-    plot_spectrum(frequency, relative, figures, out / "spectrum_long.png")
+    plot_spectrum(frequency, relative, figures, out / "spectrum_long.png", arguments.label)
 
     # ERROR BUDGET
     for term, entry in model.error_budget(params, arguments.seed).items():
