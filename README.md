@@ -48,42 +48,58 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the sampler bench and the Ron x C bench. The DAC, reset gates, reservoir and comparator are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run signoff/lentil_sar.toml` inside `bash .ci/run` on a fresh clone of commit e4659a3 with an empty HOME (signoff/lentil_sar.toml ended SIGNOFF OPEN with only listed rows open, signoff/lentil_sar_sampler.toml SIGNOFF PASS, make test 26 passed, 2022 s on 8 cores, shared for its first 20 minutes with `make offset-seeds` and a rerun of the crossing stress bench).
+The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the sampler bench, the model bench and the Ron x C bench. The DAC, reset gates, reservoir and comparator are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit fd519e4 with an empty HOME (signoff/lentil_sar.toml and signoff/lentil_sar_sampler.toml both ended SIGNOFF PASS, make test 180 passed, exit 0, 1827 s on 8 cores, shared for its first 10 minutes with one run of `make linearity`).
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
-| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.0 dBc | -70.5 dBc | -92.2 dBc | extracted core, schematic DAC | met |
-| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.90 V | 1.78 V | 2.09 V | extracted core, schematic blocks | met, 6 mV of margin at fast_hot |
-| comparator_offset (ten seeds) | +-6 mV | -0.81 to 3.29 mV | -0.95 to 3.33 mV | -0.55 to 3.58 mV | schematic | met |
+| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.01 dBc | -70.45 dBc | -92.17 dBc | extracted core, schematic DAC | met |
+| model_thd_agreement (model against the held samples) | 3 dB | 2.13 dB | 2.68 dB | 2.52 dB | model and extracted core | met |
+| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.75 dB | 48.69 dB | 48.43 dB | model, parameters from the extracted core and schematic blocks | met |
+| model_sndr_stretch | 48 dB | 48.75 dB | 48.69 dB | 48.43 dB | model | met (stretch) |
+| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.90 V | 1.78 V | 2.09 V | extracted core, schematic blocks | met, 6.8 mV of margin at fast_hot |
+| comparator_offset (ten seeds) | +-6 mV | -0.85 to 3.26 mV | -0.99 to 3.29 mV | -0.62 to 3.51 mV | schematic | met |
 | analog_power (AVDD plus VREF) | 10 uW | 6.07 uW | | | extracted core, schematic blocks | met at typical |
-| powerdown_current (AVDD plus VREF, 1 to 3 us after PD) | 0.5 uA | 2.7 nA | 224 nA | 5.9 nA | extracted core, schematic blocks | met (1) |
+| powerdown_current (AVDD plus VREF, 1 to 3 us after PD) | 0.5 uA | 2.7 nA | 224 nA | 5.7 nA | extracted core, schematic blocks | met (1) |
 | powerdown_current_stretch | 20 nA, typical | 2.7 nA | | | extracted core, schematic blocks | met (stretch) |
 | wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
+| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | | RTL, 7792 checks in each simulator | met, no corner |
+| flow_routed | 0 | 0 | | | stock OpenROAD flow, sky130hd | met, no corner |
+| flow_slack_slow, flow_slack_fast (worst setup or hold, 5% derate) | 0 ns | 0.228 ns (slow), 0.159 ns (fast) | | | the flow's final layout, timed one corner at a time | met, no corner |
 | reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.089 kohm | 0.146 kohm | 0.074 kohm | schematic | met |
 | sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.50 ns | 1.03 ns | 0.39 ns | extracted | met |
-| model_sndr, model_thd_agreement | 45 dB, 3 dB | | | | | not built, listed in signoff/pending |
-| logic and flow rows | | | | | | not built, listed in signoff/pending |
 
-(1) At slow_cold the figure is the keepers still lifting TOP and REFN to VREF inside the bench's window, not leakage. A scratch run of the same deck at slow_cold, extended to 40 us and averaged from 35 to 40 us, gave 0.21 nA.
+(1) At slow_cold the figure is the keepers still lifting TOP and REFN to VREF inside the bench's window, not leakage. A scratch run of the same deck at slow_cold, extended to 40 us and averaged from 35 to 40 us, gave 0.21 nA (a run made before the last two DAC changes).
 
-The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale. Before commit df0f0db both conversions sampled full scale by mistake, so the stress figures of earlier runs do not cover a low input.
+The model's comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.59, 0.60 and 0.67 mV rms at TOP at the three corners. The model's error budget at each corner is in doc/datasheet.md.
 
-The analog configuration `signoff run signoff/lentil_sar_sampler.toml` judges the drawn core alone: zero DRC errors in Magic's and KLayout's decks, an LVS match (130 devices and 24 ports), the capacitance-only extraction (497 fF of wiring) and the row sampler_ron_c. It ended SIGNOFF PASS in the same CI run, and its planted fault layout_boot_tap_avdd (the BOOT well tap dropped to the AVDD track) fails LVS.
+The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale.
+
+The analog configuration `signoff run signoff/lentil_sar_sampler.toml` judges the drawn core alone: zero DRC errors in Magic's and KLayout's decks, an LVS match, the capacitance-only extraction and the row sampler_ron_c. It ended SIGNOFF PASS in the same CI run.
+
+Planted faults, each a patch in tests/faults/ that the sign-off applies to a copy, all caught in the same CI run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| charger_pulldown_thin | the charger gate's pull-down in lsar_boost drawn and netlisted as nfet_01v8 | thin_oxide_stress |
+| reset_charger_pulldown_thin | the reset doubler's charger pull-down drawn as nfet_01v8 | thin_oxide_stress |
+| dac_bit6_short | the bit 6 block of the array drawn with 32 units | model_sndr (the model bench's simulated bit weights) |
+| logic_split_idle | the reservoir left joined in idle | logic_icarus |
+| layout_boot_tap_avdd (analog configuration) | the BOOT well tap dropped to the AVDD track | LVS |
 
 Other figures of the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | DAC gain k at TOP (sampler bench) | 0.964 | 0.970 | 0.956 |
-| TOP range during conversions and power-down (stress bench) | 0.43 to 1.52 V | 0.43 to 1.49 V | 0.42 to 1.54 V |
+| TOP range during conversions and power-down (stress bench) | 0.43 to 1.51 V | 0.42 to 1.49 V | 0.42 to 1.52 V |
 
 Runs outside CI, each recorded with what generated it:
 
-- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. It ran on commit af277b8 (doc/runs/crossings.log): conversion 0 LSB at levels 3, 127 and 252, wake 0 LSB, comparator offset 0.76 to 0.98 mV, reset-gate spread at most 0.19 kohm and Ron x C at most 1.57 ns were met at all four. Its stress bench was rerun on the corrected bench with the upper-plate ballast (doc/runs/crossings_stress.log) and misses at ss, -40 C, 1.98 V with 2.114 V, which is listed in signoff/pending. signoff sim prints "on the schematic" in these logs, but lsar_sampler is the extraction.
+- `make linearity` on commit fd519e4 (doc/runs/linearity.log, doc/linearity_worst_seed.png, doc/spectrum_long.png): the model at fast_hot with its parameters simulated there. Over 200 capacitor seeds the largest INL is 0.52 LSB and the largest DNL 0.91 LSB, with no missing code. A 65536-point spectrum gives 48.5 dB SNDR and 64.3 dB SFDR.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. It ran on commit af277b8 (doc/runs/crossings.log): every row was met. Its stress bench was rerun with the present DAC (doc/runs/crossings_stress.log): at most 2.094 V. The other crossing benches have not been rerun since the upper-plate ballast and the bit 5 pull-down change. signoff sim prints "on the schematic" in these logs, but lsar_sampler is the extraction.
 - `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added. All 270 codes were exact (doc/runs/offset_seeds.log).
-
-The planted fault reset_charger_pulldown_thin (the reset doubler's charger pull-down drawn as an nfet_01v8) is caught by thin_oxide_stress in the same run. The older fault charger_pulldown_thin patches the schematic of lsar_boost, which no bench simulates now that the core is extracted, so it is not caught and is listed in signoff/pending.
+- The plots in doc/ come from `make plots`, run with HELD_RUN, MODEL_RUN and CONVERSION_RUN pointing at the run folders of the CI run above (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and from the GDS.
 
 ## Sign-off
 

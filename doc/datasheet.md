@@ -1,6 +1,8 @@
 # lentil-sar datasheet
 
-lentil-sar is an 8-bit, 200 kS/s charge-redistribution SAR ADC macro for SKY130. It converts a single-ended 0 to 1.2 V input against a 1.2 V reference, draws no static current in its analog path, and wakes from power-down within a microsecond. Its sampling core (bootstrapped switch, boost capacitor, pfet_01v8 segments and phase generator) is drawn, checked and simulated from its capacitance-only extraction. The other blocks are schematics with junction areas and estimated wire loads.
+lentil-sar is an 8-bit, 200 kS/s charge-redistribution SAR ADC macro for SKY130. It converts a single-ended 0 to 1.2 V input against a 1.2 V reference, draws no static current in its analog path, and wakes from power-down within a microsecond. The input is sampled on the bottom plates of a binary MIM array through a segmented gate-bootstrapped switch, whose thick-oxide NMOS segments each have a clock-driven pfet_01v8 beside them for the high inputs. A StrongARM latch compares the top plate TOP with a matched replica plate REFN, and both are reset from a switched-capacitor common-mode reservoir.
+
+The sampling core (bootstrapped switch, boost capacitor, pfet_01v8 segments and phase generator) is drawn, checked and simulated from its capacitance-only extraction. The DAC, reset gates, reservoir and comparator are schematics with junction areas and estimated wire loads. The control logic is SystemVerilog, cosimulated in every converter bench and taken through the stock OpenROAD flow on sky130hd.
 
 ## Operation
 
@@ -12,40 +14,102 @@ A conversion takes twelve cycles of the 2.4 MHz clock.
 | 3 to 10 | one decision per cycle, MSB first | TOP and REFN float, the drivers set the trial code, the comparator fires while CLK is low |
 | 11 | DATA and READY updated, code 128 | reservoir split and recharged from VREF, TOP and REFN held at VREF by the keepers |
 
-The sampling instant is the fall of the reset gate line RG, about 1.5 ns after PHT falls at the start of cycle 3 and before PHS falls. RG is lifted to about 1.7 AVDD by a doubler that is recharged whenever PHT is low, so it is fresh at the start of every tracking phase whatever the idle time. START is synchronised by two flops, and conversions follow back to back while it is high. Between conversions, and in power-down, the macro holds the state of cycle 11.
+The sampling instant is the fall of the reset gate line RG, about 1.5 ns after PHT falls at the start of cycle 3 and before PHS falls. RG is lifted to about 1.7 AVDD by a doubler that is recharged whenever PHT is low, so it is fresh at the start of every tracking phase whatever the idle time. START is synchronised by two flops, and conversions follow back to back while it is high. Between conversions, and in power-down, the macro holds the state of cycle 11 with the code at 128 and the reservoir split.
 
 PD is asserted asynchronously and released through a two-flop synchroniser. In power-down the clocks stop, DATA is cleared and every switch control is forced to its park state. Nothing needs to settle after release, so the first conversion can start at the first START seen after the synchroniser.
 
+![One conversion](conversion.png)
+
+The plot shows one conversion of level 127 at typical from the dc_levels bench of the CI run (`make plots`): TOP steps with each trial code and ends within an LSB of REFN.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| AVDD | supply | analog blocks, 1.62 to 1.98 V |
+| DVDD | supply | control logic and its buffers, joined to AVDD outside the macro |
+| VSS | ground | |
+| VREF | input | 1.2 V reference, sets full scale |
+| VIN | input | 0 to 1.2 V |
+| CLK | input | 2.4 MHz, duty cycle 40 to 60% |
+| PD | input | power-down, active high, asynchronous |
+| START | input | starts a conversion two clock edges after it is seen high, back to back while held |
+| DATA[7:0] | output | last result, cleared in power-down |
+| READY | output | high for the cycle in which DATA takes a new result |
+
 ## Characteristics
 
-Figures from `signoff run signoff/lentil_sar.toml` and `signoff run signoff/lentil_sar_sampler.toml` in the CI run on commit e4659a3 (`bash .ci/run` on a fresh clone), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The sampling core is its capacitance-only extraction and the other blocks are schematics.
+Unless a line says otherwise, every figure comes from `signoff run signoff/lentil_sar.toml` and `signoff run signoff/lentil_sar_sampler.toml` in one CI run (`bash .ci/run` on a fresh clone of commit fd519e4 with an empty HOME), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The Source column says what was simulated: "extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" is schematics only, "model" is the numerical model with its parameters from simulations of the extracted core and the schematic blocks at that corner.
 
-| Parameter | Condition | Min | Typ | Max | Unit |
-|---|---|---|---|---|---|
-| Resolution | | | 8 | | bit |
-| Conversion rate | 2.4 MHz clock | | 200 | | kS/s |
-| DC error, nine levels | every corner, untrimmed | | 0 | 0 | LSB |
-| Held-sample THD, 96.875 kHz full scale | extracted core with the DAC | | -84.0 | -70.5 | dBc |
-| Worst Ron x C of a segment | VIN 0 to 1.2 V, extracted core | | 0.50 | 1.03 | ns |
-| Comparator offset, ten seeds | with the DAC on TOP and the replica on REFN | -0.95 | | 3.58 | mV |
-| Analog power, AVDD plus VREF | 200 kS/s, typical | | 6.07 | | uW |
-| Power-down current, AVDD plus VREF | 1 to 3 us after PD | 2.7 | 2.7 | 224 | nA |
-| First conversion 1 us after wake | against the settled code | | 0 | 0 | LSB |
-| Largest voltage on a 1.8 V device | conversions of 0 V and 1.2 V, power-down and wake | | 1.90 | 2.09 | V |
-| Top-plate reset gate | 0.75 to 1.05 V, slow_cold | 0.378 | | 0.524 | kohm |
+| Parameter | Condition | typical | slow_cold | fast_hot | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Resolution | | 8 | 8 | 8 | | bit | |
+| Conversion rate | 2.4 MHz clock | 200 | 200 | 200 | | kS/s | |
+| DC error, nine levels | untrimmed | 0 | 0 | 0 | 1.5 | LSB | extracted |
+| SNDR, 97.02 kHz full scale | 4096 points | 48.75 | 48.69 | 48.43 | at least 45 (48 stretch) | dB | model |
+| Held-sample THD, 96.875 kHz full scale | 64 samples through the DAC | -84.01 | -70.45 | -92.17 | -60 | dBc | extracted |
+| Model THD against the held samples | same record | 2.13 | 2.68 | 2.52 | 3 | dB | model and extracted |
+| Worst Ron x C of a segment | VIN 0 to 1.2 V | 0.50 | 1.03 | 0.39 | 2 | ns | extracted, analog configuration |
+| Comparator offset, ten seeds | DAC on TOP, replica on REFN | -0.85 to 3.26 | -0.99 to 3.29 | -0.62 to 3.51 | +-6 | mV | schematic |
+| Comparator noise, .noise estimate | evaluation state, input-referred at TOP | 0.59 | 0.60 | 0.67 | | mV rms | schematic, estimate |
+| Analog power, AVDD plus VREF | 200 kS/s | 6.07 | | | 10 | uW | extracted |
+| Power-down current, AVDD plus VREF | 1 to 3 us after PD | 2.7 | 224 (1) | 5.7 | 500 (20 stretch) | nA | extracted |
+| First conversion 1 us after wake | against the settled code | 0 | 0 | 0 | 1 | LSB | extracted |
+| Largest voltage on a 1.8 V device | conversions of 0 V and 1.2 V, power-down and wake | 1.90 | 1.78 | 2.09 | 2.1 | V | extracted |
+| TOP range | same bench | 0.43 to 1.51 | 0.42 to 1.49 | 0.42 to 1.52 | | V | extracted |
+| Top-plate reset gate spread | 0.75 to 1.05 V | 0.089 | 0.146 | 0.074 | 1.3 | kohm | schematic |
+| DAC gain k at TOP | sampler bench | 0.964 | 0.970 | 0.956 | | | extracted |
 
-The THD and offset limits are the specification's -60 dBc and +-6 mV, and the DC error limit is 1.5 LSB. Minimum and maximum are over the three corners, and over the ten mismatch seeds for the offset. The power-down maximum is at slow_cold, where the keepers are still lifting TOP and REFN to VREF in the bench's window; 35 to 40 us after PD the same deck draws 0.21 nA there.
+(1) At slow_cold the figure is the keepers still lifting TOP and REFN to VREF inside the bench's window, not leakage. A scratch run of the same deck at slow_cold, extended to 40 us and averaged from 35 to 40 us, gave 0.21 nA (a run made before the last two DAC changes).
+
+The comparator noise is an estimate. ngspice has no periodic noise analysis, so the model bench takes the input-referred density of the comparator in its evaluation state from `.noise` and integrates it over the time the input pair integrates before the latch takes over (0.36 to 0.61 ns). The offset and noise at TOP are divided by k to refer them to the input.
+
+## Model SNDR and error budget
+
+The model converts a 4096-point coherent sine at 97.02 kHz and takes the SNDR from an FFT. Each term below is that effect alone as an rms error at the input, with DC and the signal bin left out. The quantisation term uses the bit weights simulated at the corner, so it carries their error as well. Figures from the model bench in the CI run on commit fd519e4.
+
+| Term | typical | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Quantisation with the simulated weights | 1391 | 1389 | 1382 | uV rms |
+| Comparator noise (.noise estimate) | 611 | 621 | 700 | uV rms |
+| Capacitor mismatch, kit's MIM figure (1.35 % a unit), seed 1 | 319 | 319 | 319 | uV rms |
+| Sampler distortion, tau(VIN) | 21 | 93 | 8 | uV rms |
+| Hold droop | 39 | 35 | 79 | uV rms |
+| kT/C of the array | 40 | 32 | 49 | uV rms |
+| SNDR with every effect | 48.75 | 48.69 | 48.43 | dB |
+
+![Model spectrum](spectrum_model.png)
+
+The model's spectrum at fast_hot, its lowest-SNDR corner, from the model bench of the CI run (`make plots`).
+
+tau(VIN) is 4.8 to 5.0 ns at typical, 5.7 to 6.8 ns at slow_cold and 4.0 to 4.1 ns at fast_hot. In a model bench run at typical made while the bench was written, which printed the terms apart, about 3.4 ns of it was the 1 kohm bench source charging the array, C3's bottom plate and the switch junctions, about 1.0 ns the top-plate reset gate carrying the array's current, and the segments added 0.35 to 0.5 ns. Only its change with VIN makes distortion.
+
+![Held-sample spectrum](spectrum_sampler.png)
+
+The held-sample spectrum of the extracted core at slow_cold, the worst corner for THD, with the model's prediction for the same 64 instants (`make plots`, from the sampler bench of the CI run). The model reads 2.1 to 2.7 dB quieter than the transistors at every corner.
+
+## Linearity and long spectrum
+
+`make linearity` runs the model at fast_hot, its lowest-SNDR corner, with parameters simulated there (doc/runs/linearity.log). Over 200 capacitor seeds on a slow ramp of 256 points a code, the largest INL is 0.26 LSB for the median seed and 0.52 LSB for the worst, the largest DNL 0.34 and 0.91 LSB, with no missing code. A 65536-point spectrum gives an SNDR of 48.5 dB, an SFDR of 64.3 dB and an ENOB of 7.77 bits.
+
+![Worst seed](linearity_worst_seed.png)
+
+![Long spectrum](spectrum_long.png)
+
+## Control logic
+
+The self-checking testbench converts every code from 0 to 255 with single START pulses and again back to back, asserts PD in each of the twelve cycles and checks the park state and the next conversion, and checks idle with the reservoir split and the code at 128. It made 7792 checks with no failure in Icarus and in Verilator, and the reset test in Icarus found no unknown output after PD. Through the stock OpenROAD flow on sky130hd at 2.4 MHz with a 5% derate the logic is 164 standard cells in an 80 x 80 um die, routed with no violation. The worst slack is 0.228 ns at the slow corner (ss, -40 C, 1.60 V Liberty) and 0.159 ns at the fast corner (ff, 100 C, 1.95 V), both the removal check of the internal reset.
 
 ## Layout
 
 ![lsar_sampler](layout_lsar_sampler.png)
 
-The drawn core is 147 x 72 um (10 617 um2 in signoff's count) and is written by `make gds` (layout/lsar_sampler.py with gdstk). The switch group sits above the phase-generator row. The nine thick segments and nine pfet_01v8 segments are built from one unit finger each (0.625/0.5 and 0.5/0.15), 32 to 1 and 16 to 1 fingers, in one orientation. C3 sits under the boost devices with BOOT on a short met4 stack, and the BOOT pfets share their own n-well. The phase generator is one row of gates under a row of its MIM loads. The extraction adds 497 fF of wiring, 41 fF of it on GATE against the 8 fF estimate of the schematic.
+The drawn core is 147 x 72 um and is written by `make gds` (layout/lsar_sampler.py with gdstk). The switch group sits above the phase-generator row. The nine thick segments and nine pfet_01v8 segments are built from one unit finger each (0.625/0.5 and 0.5/0.15), 32 to 1 and 16 to 1 fingers, in one orientation. C3 sits under the boost devices with BOOT on a short met4 stack, and the BOOT pfets share their own n-well. The phase generator is one row of gates under a row of its MIM loads.
 
 ## What was run
 
-- Every row above at the three corners, in the CI run: the converter benches and the sampler bench with the extracted core, DRC, LVS and extraction of the core in both of the kit's decks, and the two planted faults that the CI run judges (reset_charger_pulldown_thin, caught by thin_oxide_stress, and layout_boot_tap_avdd, caught by LVS).
-- `make crossings` on commit af277b8 at the four crossings (doc/runs/crossings.log). Every row was met there with the stress bench as it then was. Rerun with the corrected stress bench and the upper-plate ballast, stress reads 2.114 V at ss, -40 C, 1.98 V (doc/runs/crossings_stress.log), which is over the 2.1 V limit and listed as open.
-- `make offset-seeds` on commit af277b8, before the upper-plate ballast: 270 conversions (nine levels, ten seeds, three corners), every code exact (doc/runs/offset_seeds.log).
-- The gm/ID tables in gmid/ come from `make gmid`.
-- Not run: the numerical model (so no SNDR and no model-to-transistor comparison yet, and no .noise estimate of the comparator), the logic's own benches and its flow, antenna checks of the drawn core, and any extraction of the blocks other than the sampling core.
+- Every row above at the three corners in the CI run on commit fd519e4: the converter benches, the sampler bench and the model bench with the extracted core, the logic bench, the flow, DRC, LVS and extraction of the core in both of the kit's decks, and the five planted faults.
+- `make linearity` at fast_hot on commit fd519e4, and again once its plot titles named the corner, with the same figures (doc/runs/linearity.log).
+- The stress bench at the four crossings with the present DAC (doc/runs/crossings_stress.log): at most 2.094 V. The other crossing benches ran on commit af277b8 (doc/runs/crossings.log), before the upper-plate ballast and the bit 5 pull-down change.
+- `make offset-seeds` on commit af277b8 (doc/runs/offset_seeds.log): 270 conversions, every code exact.
+- Not run: any extraction of the blocks other than the sampling core, antenna checks of the drawn core, the crossing benches other than stress after the last two DAC changes, and a clock duty cycle other than 50% in the logic bench.
