@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from tracking import (CYCLES, LOGIC_DELAY, PERIOD, at, deck, edge, frame_waves, netlist_lines, run,
-                      sweep, tau_table, WEIGHTS, BITS)
+from tracking import (BITS, CYCLES, LOGIC_DELAY, PERIOD, at, deck, edge, frame_waves, netlist_lines,
+                      run, sweep, tau_table, worst_ron_c)
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
@@ -61,12 +61,10 @@ def main():
 
     # RON SWEEP
     unit, rows = sweep(folder, ROOT, vdd)
-    worst_tau = 0.0
     for row in rows:
-        for bit, weight, resistance in zip(BITS, WEIGHTS, row["resistances"]):
+        for bit, resistance in zip(BITS, row["resistances"]):
             print(f"ron_{bit}_{int(round(row['level'] * 10))} = {resistance:.1f}")
-            worst_tau = max(worst_tau, resistance * weight * unit)
-    print(f"ron_c_max_ns = {worst_tau * 1e9:.3f}")
+    print(f"ron_c_max_ns = {worst_ron_c(rows, unit) * 1e9:.3f}")
     levels, taus = tau_table(unit, rows)
 
     # HELD SAMPLES OF A COHERENT SINE

@@ -243,6 +243,15 @@ def segment_tau(resistances, unit):
                for resistance, weight in zip(resistances, WEIGHTS))
 
 
+def worst_ron_c(rows, unit):
+    """The largest Ron_i * C_i of any segment at any swept level."""
+    products = [resistance * weight * unit for row in rows
+                for resistance, weight in zip(row["resistances"], WEIGHTS)]
+    if not products or not np.all(np.isfinite(products)):
+        raise ValueError("no finite segment resistance to judge")
+    return max(products)
+
+
 def tau_table(unit, rows):
     """tau(VIN) = R_s * C_in(VIN) + tau_seg(VIN) + R_reset * C_tot at each swept level."""
     rows = sorted(rows, key=lambda row: row["level"])

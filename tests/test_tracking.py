@@ -134,3 +134,18 @@ def test_tau_table_repeated_level_fails():
     row = {"level": 0.6, "resistances": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}
     with pytest.raises(ValueError):
         tracking.tau_table(10e-15, [row, dict(row)])
+
+
+def test_worst_ron_c_in_both_orders():
+    slow_msb = {"resistances": [200.0] + [100.0] * 8}
+    slow_lsb = {"resistances": [10.0] * 7 + [90000.0, 10.0]}
+    # 200 ohm x 128 units against 90 kohm x 1 unit, with 10 fF units
+    for rows in ([slow_msb, slow_lsb], [slow_lsb, slow_msb]):
+        assert tracking.worst_ron_c(rows, 10e-15) == pytest.approx(90000 * 10e-15)
+
+
+def test_worst_ron_c_garbled_fails():
+    with pytest.raises(ValueError):
+        tracking.worst_ron_c([], 10e-15)
+    with pytest.raises(ValueError):
+        tracking.worst_ron_c([{"resistances": [np.nan] * 9}], 10e-15)
