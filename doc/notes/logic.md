@@ -1,0 +1,21 @@
+# Control logic notes
+
+lsar_ctrl is a two-flop synchroniser on PD release and on START, a twelve-cycle sequencer and the successive-approximation register. Every output to the analog blocks is registered, so no decoding glitch reaches the phase generator.
+
+## Testbench
+
+tb/lsar_ctrl_tb.sv runs lsar_ctrl against a behavioural comparator that holds the input level when SAMPLE falls and, at each falling CLK edge with CMP_EN high, answers `dac > level`. Every output is compared with the expected state at every rising edge, and a second check flags any output that moves other than at a rising CLK edge or at PD. The cases are every code from 0 to 255 from single START pulses with idle between them, every code again with START held, PD asserted in each of the twelve cycles in either half of the clock and released (the park state is checked at once and at every edge, then the next conversion), and idle with the reservoir split and the code at 128. The same file runs in Icarus and in Verilator.
+
+tb/lsar_ctrl_reset_tb.sv holds three copies of the design with no initial values, with CLK running, stopped low and stopped high. It counts every output bit that is unknown after PD, at release and over the edges after it. Icarus reports every bit of a word selected by a variable index as unknown, so the test copies the word into a variable before checking it.
+
+benches/logic.py compiles and runs both and prints the failure counts. A missing tool, a compile error, a missing or repeated summary line, or unequal check counts in the two simulators stop the bench.
+
+## Flow constraints
+
+flow/constraint.sdc sets the 416.667 ns clock with a 5% derate, late and early on two lines. The comparator's output is given half a period plus 60 ns as its latest input delay, the 50 ns decision time at slow_cold plus the phase generator. The outputs must settle 100 ns before the falling edge, when the comparator fires. PD and START are asynchronous and get a 5 ns bound with no hold check. benches/flow.py runs the stock flow with CORNERS = slow fast and then times the final layout at each corner in its own OpenROAD session, one Liberty view loaded.
+
+## Failures met
+
+**An undeclared name passed the flow.** slang takes an undeclared name as an implicit wire. A misspelt signal in a scratch copy went through synthesis, placement and routing with positive slack. lsar_ctrl.sv now starts with `default_nettype none`, so such a name is an error.
+
+**The derate on one line.** OpenSTA rejected `set_timing_derate -early 0.95 -late 1.05` (STA-0110). The SDC sets the early and the late derate on separate lines.
