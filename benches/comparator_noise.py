@@ -1,7 +1,7 @@
 """Comparator offset, integration time and a .noise estimate of its input-referred noise."""
 import numpy as np
 
-from tracking import at, netlist_lines, run
+from tracking import at, netlist_lines, run, simulate
 
 NOISE_BAND = (10e6, 100e6)     # flat part of the input-referred density
 DRAIN_DROP = 0.35              # drains fall this far before the latch takes over
@@ -156,20 +156,8 @@ def comparator(folder, root, vdd, vref, common):
         else:
             low = middle
     offset = top - reference
-    names_path = folder / "noise.txt"
-    run_noise(noise_deck(netlist, vdd, common, names_path.name), folder)
-    frequencies, density = read_wrdata(names_path)
+    spectrum = simulate(noise_deck(netlist, vdd, common, "noise.txt"), folder, "noise", "noise.txt")
+    frequencies, density = read_wrdata(spectrum)
     sigma = noise_estimate(band_density(frequencies, density), integration)
     return offset, integration, sigma
 
-
-def run_noise(text, folder):
-    import subprocess
-    import sys
-    path = folder / "noise.cir"
-    path.write_text(text)
-    with open(folder / "noise.log", "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
-                              cwd=folder)
-    if done.returncode != 0 or not (folder / "noise.txt").exists():
-        sys.exit(f"ngspice failed on the noise deck, see {folder / 'noise.log'}")

@@ -102,12 +102,13 @@ def main():
     angle = 2 * np.pi * frequency * np.array(instants) + phase
     source = 0.5 * vref + amplitude * np.sin(angle)
     slope = 2 * np.pi * frequency * amplitude * np.cos(angle)
-    model_thd = thd_db(sampled_values(source, slope, levels, taus), SINE_CYCLES)
+    model = sampled_values(source, slope, levels, taus)
+    model_thd = thd_db(model, SINE_CYCLES)
     print(f"model_thd_dbc = {model_thd:.2f}")
     print(f"model_gap_db = {abs(model_thd - thd):.2f}")
     # for the datasheet's spectrum plot (make plots)
-    np.savetxt(folder / "held.csv", np.column_stack([held, sampled_values(source, slope, levels, taus)]),
-               delimiter=",", header="held_v,model_v")
+    np.savetxt(folder / "held.csv", np.column_stack([held, model]), delimiter=",",
+               header="held_v,model_v")
 
 
 if __name__ == "__main__":

@@ -119,17 +119,23 @@ def deck(netlist, sources, vin_source, extra, saves, stop, options, output, titl
     ]) + "\n"
 
 
-def run(text, folder, name):
-    """Runs one deck with ngspice in the folder and returns its raw file's names and data."""
+def simulate(text, folder, name, output):
+    """Runs one deck NAME.cir with ngspice in the folder; it must exit cleanly and write OUTPUT."""
     path = folder / f"{name}.cir"
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
                               cwd=folder)
-    raw = folder / f"{name}.raw"
-    if done.returncode != 0 or not raw.exists():
+    written = folder / output
+    if done.returncode != 0 or not written.exists():
         sys.exit(f"ngspice failed on {name}, see {log}")
+    return written
+
+
+def run(text, folder, name):
+    """Runs one deck that writes NAME.raw and returns the raw file's names and data."""
+    raw = simulate(text, folder, name, f"{name}.raw")
     names, data = read_raw(raw)
     raw.unlink()
     return names, data
