@@ -98,7 +98,7 @@ The held-sample spectrum of the extracted core at slow_cold, the worst corner fo
 
 ## Control logic
 
-The self-checking testbench converts every code from 0 to 255 with single START pulses and again back to back, asserts PD in each of the twelve cycles and checks the park state and the next conversion, and checks idle with the reservoir split and the code at 128. It made 7792 checks with no failure in Icarus and in Verilator, and the reset test in Icarus found no unknown output after PD. Through the stock OpenROAD flow on sky130hd at 2.4 MHz with a 5% derate the logic is 164 standard cells in an 80 x 80 um die, routed with no violation. The worst slack is 0.228 ns at the slow corner (ss, -40 C, 1.60 V Liberty) and 0.159 ns at the fast corner (ff, 100 C, 1.95 V), both the removal check of the internal reset.
+The self-checking testbench converts every code from 0 to 255 with single START pulses and again back to back, asserts PD in each of the twelve cycles and checks the park state and the next conversion, and checks idle with the reservoir split and the code at 128. In the CI run on commit fd519e4 it made 7792 checks with no failure in Icarus and in Verilator, and the reset test in Icarus found no unknown output after PD. In the same run, through the stock OpenROAD flow on sky130hd at 2.4 MHz with a 5% derate the logic is 164 standard cells in an 80 x 80 um die, routed with no violation. The worst slack is 0.228 ns at the slow corner (ss, -40 C, 1.60 V Liberty) and 0.159 ns at the fast corner (ff, 100 C, 1.95 V), both the removal check of the internal reset.
 
 ## Layout
 
