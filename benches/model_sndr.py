@@ -27,7 +27,7 @@ def main():
 
     # TRACKING, DAC STEPS AND HOLD
     unit, rows = tracking.sweep(folder, ROOT, vdd)
-    levels, taus = tracking.tau_table(unit, rows)
+    levels, taus = tracking.tau_table(rows)
     weights, gain = tracking.dac_weights(rows)
     ordered = sorted(rows, key=lambda row: row["level"])
     droops = np.array([row["droop"] for row in ordered])

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from tracking import (BITS, CYCLES, LOGIC_DELAY, PERIOD, at, deck, edge, frame_waves, netlist_lines,
-                      run, sweep, tau_table, worst_ron_c)
+                      plate_tau, run, sweep, tau_table, worst_ron_c)
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
@@ -42,6 +42,11 @@ def thd_db(samples, bin_index, count=7):
     return 10 * np.log10(harmonics / power[bin_index])
 
 
+def hd2_dbc(samples, bin_index):
+    """HD2 in dBc = 10 log10(P(folded bin 2 k) / P(k)): thd_db with the second harmonic alone."""
+    return thd_db(samples, bin_index, count=2)
+
+
 def held_values(codes, differences, references, gains):
     """Held inputs from the codes, TOP - REFN at each code and the DAC gain k."""
     gain = float(np.mean(gains))
@@ -64,8 +69,14 @@ def main():
     for row in rows:
         for bit, resistance in zip(BITS, row["resistances"]):
             print(f"ron_{bit}_{int(round(row['level'] * 10))} = {resistance:.1f}")
+    for row in rows:
+        for bit, lag in zip(BITS, row["plate_lags"]):
+            print(f"lag_{bit}_{int(round(row['level'] * 10))}_ns = {lag * 1e9:.4f}")
     print(f"ron_c_max_ns = {worst_ron_c(rows, unit) * 1e9:.3f}")
-    levels, taus = tau_table(unit, rows)
+    levels, taus = tau_table(rows)
+    for row in sorted(rows, key=lambda row: row["level"]):
+        name = int(round(row["level"] * 10))
+        print(f"tau_seg_{name}_ns = {plate_tau(row['plate_lags']) * 1e9:.4f}")
 
     # HELD SAMPLES OF A COHERENT SINE
     frequency = SINE_CYCLES / (SAMPLES * CYCLES * PERIOD)
@@ -98,7 +109,7 @@ def main():
     print(f"thd_dbc = {thd:.2f}")
 
     # MODEL OF THE SAME RECORD
-    # tau(VIN) from this run's sweep: segments, top-plate reset gate and the source.
+    # tau(VIN) from this run's sweep: the source, the plates' lags and the top-plate reset gate.
     angle = 2 * np.pi * frequency * np.array(instants) + phase
     source = 0.5 * vref + amplitude * np.sin(angle)
     slope = 2 * np.pi * frequency * amplitude * np.cos(angle)
@@ -106,6 +117,9 @@ def main():
     model_thd = thd_db(model, SINE_CYCLES)
     print(f"model_thd_dbc = {model_thd:.2f}")
     print(f"model_gap_db = {abs(model_thd - thd):.2f}")
+    print(f"model_gap_signed_db = {model_thd - thd:.2f}")
+    print(f"hd2_dbc = {hd2_dbc(held, SINE_CYCLES):.2f}")
+    print(f"model_hd2_dbc = {hd2_dbc(model, SINE_CYCLES):.2f}")
     # for the datasheet's spectrum plot (make plots)
     np.savetxt(folder / "held.csv", np.column_stack([held, model]), delimiter=",",
                header="held_v,model_v")

@@ -133,11 +133,15 @@ def simulate(text, folder, name, output):
     return written
 
 
-def run(text, folder, name):
-    """Runs one deck that writes NAME.raw and returns the raw file's names and data."""
+def run(text, folder, name, keep=False):
+    """Runs one deck that writes NAME.raw and returns the raw file's names and data.
+
+    The raw file is deleted unless keep is set, so that the run folder holds the record.
+    """
     raw = simulate(text, folder, name, f"{name}.raw")
     names, data = read_raw(raw)
-    raw.unlink()
+    if not keep:
+        raw.unlink()
     return names, data
 
 
@@ -197,9 +201,12 @@ def sweep(folder, root, vdd, plan=SWEEP):
     saves = ["v(vin)", "v(vin_src)", "v(vref)", "v(xana.top)", "v(xana.refn)", "v(xana.vcm)",
              "i(vunitsense)"] + [f"v(xana.{bit})" for bit in BITS]
     options = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+    # sweep.raw stays in the run folder as the record of the lags; no bench reads it back
     names, data = run(deck(netlist_lines(root), sources, sweep_source(levels), extra, saves, stop,
-                           options, "sweep.raw", "tracking sweep"), folder, "sweep")
-    return sweep_figures(names, data, sweep_frames(plan))
+                           options, "sweep.raw", "tracking sweep"), folder, "sweep", keep=True)
+    unit, rows = sweep_figures(names, data, sweep_frames(plan))
+    write_sweep_table(folder / "sweep.csv", unit, rows)
+    return unit, rows
 
 
 def sweep_figures(names, data, frames):
@@ -209,13 +216,6 @@ def sweep_figures(names, data, frames):
         raise ValueError(f"unit capacitance {unit} is not positive")
     rows = []
     for frame in frames:
-        slope = frame["slope"]
-
-        def ramped(plus, minus):
-            change = (at(names, data, plus, frame["ramped"]) - at(names, data, minus, frame["ramped"])) - \
-                     (at(names, data, plus, frame["static"]) - at(names, data, minus, frame["static"]))
-            return change / slope
-
         resistances = []
         for bit, weight in zip(BITS, WEIGHTS):
             drop = at(names, data, "vin", frame["ron"]) - at(names, data, f"xana.{bit}", frame["ron"])
@@ -230,8 +230,9 @@ def sweep_figures(names, data, frames):
         rows.append({
             "level": frame["level"],
             "resistances": resistances,
-            "tau_source": ramped("vin_src", "vin"),
-            "tau_top": ramped("xana.top", "xana.vcm"),
+            "tau_source": ramp_lag(names, data, frame, "vin_src", "vin"),
+            "tau_top": ramp_lag(names, data, frame, "xana.top", "xana.vcm"),
+            "plate_lags": plate_lags(names, data, frame),
             "bit": frame["bit"],
             "bit_step": step / reference,
             "gain": gain,
@@ -242,8 +243,77 @@ def sweep_figures(names, data, frames):
     return unit, rows
 
 
+def ramp_lag(names, data, frame, plus, minus):
+    """lag = [(V_plus - V_minus)(t_ramped) - (V_plus - V_minus)(t_static)] / (dVIN/dt).
+
+    The difference across the element at the end of the frame's tracking ramp, less the same
+    difference just before the ramp (which holds the Ron test currents' drops), over the ramp rate.
+    """
+    slope = frame["slope"]
+    if not np.isfinite(slope) or slope == 0:
+        raise ValueError(f"ramp rate {slope} V/s is not a finite non-zero number")
+    readings = [at(names, data, net, frame[time]) for time in ("ramped", "static") for net in (plus, minus)]
+    if not np.all(np.isfinite(readings)):
+        raise ValueError(f"{plus} or {minus} holds NaN or infinity in the ramp")
+    return ((readings[0] - readings[1]) - (readings[2] - readings[3])) / slope
+
+
+def plate_lags(names, data, frame):
+    """lag_i = Delta(VIN - V(bot_i)) / (dVIN/dt), each bottom plate's lag behind VIN in the ramp.
+
+    For a plate behind a segment of resistance Ron_i, lag_i = Ron_i (C_i + C_b,i), where C_b,i is
+    the plate's own load to ground: its ballast MIM, its wire and the junctions on it. Plates in
+    the order of BITS.
+    """
+    return [ramp_lag(names, data, frame, "vin", f"xana.{bit}") for bit in BITS]
+
+
+def plate_tau(lags):
+    """tau_seg = sum_i (C_i / C_tot) lag_i, the plates' share of the sampled charge's lag.
+
+    The held charge on TOP is sum_i C_i (V_top - V(bot_i)), so each plate's lag counts by its
+    array share. The plate's own load C_b,i holds none of that charge but slows the plate.
+    """
+    lags = np.asarray(lags, dtype=float)
+    if lags.shape != (len(WEIGHTS),) or not np.all(np.isfinite(lags)):
+        raise ValueError(f"need {len(WEIGHTS)} finite plate lags, got {lags!r}")
+    return float(np.dot(WEIGHTS, lags) / sum(WEIGHTS))
+
+
+def plate_loads(row, unit):
+    """C_b,i = lag_i / Ron_i - C_i, the load each plate drives besides its array share."""
+    return [lag / resistance - weight * unit for lag, resistance, weight in
+            zip(row["plate_lags"], row["resistances"], WEIGHTS)]
+
+
+def write_sweep_table(path, unit, rows):
+    """One line a level: the tau terms, and each plate's Ron, lag and load besides its array share."""
+    header = ["level_v", "tau_source_ns", "tau_top_ns", "tau_seg_ns", "tau_seg_ron_c_ns", "tau_ns",
+              "c_in_pf", "c_plates_pf"]
+    for kind in ("ron_ohm", "lag_ns", "load_ff"):
+        header += [f"{kind}_{bit}" for bit in BITS]
+    lines = []
+    for row in sorted(rows, key=lambda row: row["level"]):
+        seg = plate_tau(row["plate_lags"])
+        values = [row["level"], row["tau_source"] * 1e9, row["tau_top"] * 1e9, seg * 1e9,
+                  segment_tau(row["resistances"], unit) * 1e9,
+                  (row["tau_source"] + seg + row["tau_top"]) * 1e9,
+                  # the source's current against the plates' currents, sum_i lag_i / Ron_i
+                  row["tau_source"] / SOURCE_RESISTANCE * 1e12,
+                  (sum(plate_loads(row, unit)) + sum(WEIGHTS) * unit) * 1e12]
+        values += list(row["resistances"]) + [lag * 1e9 for lag in row["plate_lags"]]
+        values += [load * 1e15 for load in plate_loads(row, unit)]
+        lines.append(",".join(f"{value:.6g}" for value in values))
+    path.write_text(f"# unit capacitance {unit * 1e15:.4f} fF, written by benches/tracking.py\n"
+                    + ",".join(header) + "\n" + "\n".join(lines) + "\n")
+
+
 def segment_tau(resistances, unit):
-    """tau_seg = sum_i (C_i / C_tot) * Ron_i * C_i, the segments' share of the sampled charge's lag."""
+    """sum_i (C_i / C_tot) * Ron_i * C_i, the segments' share with each plate's array share alone.
+
+    This leaves out each plate's own load. tau_table uses plate_tau of the measured lags instead;
+    the sweep table prints this one beside it.
+    """
     total = sum(WEIGHTS) * unit
     return sum(weight * unit / total * resistance * weight * unit
                for resistance, weight in zip(resistances, WEIGHTS))
@@ -258,14 +328,17 @@ def worst_ron_c(rows, unit):
     return max(products)
 
 
-def tau_table(unit, rows):
-    """tau(VIN) = R_s * C_in(VIN) + tau_seg(VIN) + R_reset * C_tot at each swept level."""
+def tau_table(rows):
+    """tau(VIN) = R_s C_in(VIN) + sum_i (C_i / C_tot) lag_i(VIN) + R_reset C_tot at each swept level.
+
+    The first term is tau_source (the lag across the source), the second plate_tau of the plates'
+    measured lags, and the last tau_top (TOP's rise over VCM), all from the same ramp.
+    """
     rows = sorted(rows, key=lambda row: row["level"])
     levels = np.array([row["level"] for row in rows])
     if np.any(np.diff(levels) <= 0):
         raise ValueError("swept levels repeat")
-    taus = np.array([row["tau_source"] + segment_tau(row["resistances"], unit) + row["tau_top"]
-                     for row in rows])
+    taus = np.array([row["tau_source"] + plate_tau(row["plate_lags"]) + row["tau_top"] for row in rows])
     return levels, taus
 
 

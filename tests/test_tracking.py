@@ -35,7 +35,7 @@ def test_ramps_stay_inside_the_input_range():
 
 
 def synthetic_sweep(resistance=200.0, tau_source=3e-9, tau_top=1e-9, gain=0.96, droop=-50.0,
-                    unit=10e-15):
+                    unit=10e-15, plate_lag=2e-9):
     """A made-up raw record with known segment drops, ramp lags, DAC step and droop."""
     frames = tracking.sweep_frames([(0.2, 3), (1.0, 7)])
     times = np.linspace(0, frames[-1]["hold_end"] + 1e-6, 400001)
@@ -48,6 +48,8 @@ def synthetic_sweep(resistance=200.0, tau_source=3e-9, tau_top=1e-9, gain=0.96, 
         ramp = (times > frame["static"] + 1e-9) & (times <= frame["ramped"] + 1e-9)
         columns["v(vin_src)"][ramp] += tau_source * frame["slope"]
         columns["v(xana.top)"][ramp] += tau_top * frame["slope"]
+        for bit in tracking.BITS:
+            columns[f"v(xana.{bit})"][ramp] -= plate_lag * frame["slope"]
         window = (times > frame["ramped"] + 2e-9) & (times < frame["before_step"] - 10e-9)
         for bit, weight in zip(tracking.BITS, tracking.WEIGHTS):
             columns[f"v(xana.{bit})"][window] -= resistance * tracking.RON_CURRENT_PER_UNIT * weight
@@ -70,6 +72,7 @@ def test_sweep_figures_known_answers():
         assert row["resistances"] == pytest.approx([200.0] * 9, rel=1e-3)
         assert row["tau_source"] == pytest.approx(3e-9, rel=1e-3)
         assert row["tau_top"] == pytest.approx(1e-9, rel=1e-3)
+        assert row["plate_lags"] == pytest.approx([2e-9] * 9, rel=1e-3)
         assert row["gain"] == pytest.approx(0.96, rel=1e-3)
         assert row["bit_step"] == pytest.approx(0.96 * 2 ** row["bit"] / 256, rel=1e-3)
         assert row["droop"] == pytest.approx(-50.0, rel=1e-2)
@@ -96,12 +99,13 @@ def test_sweep_figures_dead_unit_capacitor_fails():
 
 
 def test_tau_table_adds_the_three_terms():
-    rows = [{"level": 1.2, "resistances": [100.0] * 9, "tau_source": 2e-9, "tau_top": 0.5e-9},
-            {"level": 0.0, "resistances": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}]
-    levels, taus = tracking.tau_table(10e-15, rows)
+    # the MSB plate alone lags 2 ns at 1.2 V, so the plates add 2 ns x 128 / 256
+    rows = [{"level": 1.2, "plate_lags": [2e-9] + [0.0] * 8, "tau_source": 2e-9, "tau_top": 0.5e-9},
+            {"level": 0.0, "plate_lags": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}]
+    levels, taus = tracking.tau_table(rows)
     assert list(levels) == [0.0, 1.2]
     assert taus[0] == pytest.approx(4e-9)
-    assert taus[1] == pytest.approx(2.5e-9 + 100 * 10e-15 * 21846 / 256)
+    assert taus[1] == pytest.approx(2.5e-9 + 1e-9)
 
 
 def bit_rows(gain=0.96, weights=(128, 64, 32, 16, 8, 4, 2, 1)):
@@ -131,9 +135,9 @@ def test_dac_weights_missing_bit_fails():
 
 
 def test_tau_table_repeated_level_fails():
-    row = {"level": 0.6, "resistances": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}
+    row = {"level": 0.6, "plate_lags": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}
     with pytest.raises(ValueError):
-        tracking.tau_table(10e-15, [row, dict(row)])
+        tracking.tau_table([row, dict(row)])
 
 
 def test_worst_ron_c_in_both_orders():
@@ -149,3 +153,122 @@ def test_worst_ron_c_garbled_fails():
         tracking.worst_ron_c([], 10e-15)
     with pytest.raises(ValueError):
         tracking.worst_ron_c([{"resistances": [np.nan] * 9}], 10e-15)
+
+
+# PLATE LAGS
+UNIT = 10e-15
+RON_C = 1e-9                    # every segment's Ron x C_i alone
+
+
+def rc_ramp_record(extra=None, static_drop=0.02):
+    """VIN ramps into each level as in the sweep; each plate follows through Ron_i onto C_i plus
+    extra[bit] to ground, so lag_i = Ron_i (C_i + C_extra). Ron_i = RON_C / C_i. Every plate also
+    carries a steady drop, as from the Ron test current, which the lag must leave out."""
+    extra = extra or {}
+    frames = tracking.sweep_frames([(0.2, 3), (1.0, 7)])
+    times = np.linspace(0, frames[-1]["ramped"] + 200e-9, 400001)
+    vin = np.full_like(times, tracking.ramp_start_level(frames[0]["level"]))
+    plates = {bit: np.zeros_like(times) for bit in tracking.BITS}
+    lags = {}
+    for bit, weight in zip(tracking.BITS, tracking.WEIGHTS):
+        lags[bit] = RON_C / (weight * UNIT) * (weight * UNIT + extra.get(bit, 0.0))
+    previous = 0.0
+    for frame in frames:
+        start = frame["ramped"] + 0.5e-9 - tracking.RAMP_TIME
+        begin = tracking.ramp_start_level(frame["level"])
+        slope = frame["slope"]
+        ahead = times >= previous
+        vin[ahead] = begin
+        inside = ahead & (times >= start)
+        clipped = np.minimum(times[inside] - start, tracking.RAMP_TIME)
+        vin[inside] = begin + slope * clipped
+        for bit in tracking.BITS:
+            tau = lags[bit]
+            plates[bit][ahead] = vin[ahead] - static_drop
+            # first-order response to a ramp: the plate falls behind by slope tau (1 - exp(-t / tau))
+            plates[bit][inside] -= slope * tau * (1 - np.exp(-clipped / tau))
+            after = times[inside] - start > tracking.RAMP_TIME
+            settle = np.exp(-(times[inside][after] - start - tracking.RAMP_TIME) / tau)
+            plates[bit][np.flatnonzero(inside)[after]] = (vin[inside][after] - static_drop
+                                                          - slope * tau * (1 - np.exp(-tracking.RAMP_TIME / tau)) * settle)
+        previous = frame["ramped"] + 100e-9
+    names = ["time", "v(vin)"] + [f"v(xana.{bit})" for bit in tracking.BITS]
+    data = np.column_stack([times, vin] + [plates[bit] for bit in tracking.BITS])
+    return names, data, frames, lags
+
+
+def test_plate_lags_of_equal_rc_plates():
+    names, data, frames, _lags = rc_ramp_record()
+    for frame in frames:
+        assert tracking.plate_lags(names, data, frame) == pytest.approx([RON_C] * 9, rel=0.02)
+
+
+@pytest.mark.parametrize("heavy, light, extra", [
+    ("bot3", "bot0", {"bot3": 135e-15, "bot0": 10e-15}),     # 2.69 ns against 2 ns
+    ("bot0", "bot3", {"bot0": 30e-15, "bot3": 40e-15}),      # 4 ns against 1.5 ns
+])
+def test_plate_lags_find_the_extra_capacitor(heavy, light, extra):
+    names, data, frames, lags = rc_ramp_record(extra)
+    for frame in frames:
+        found = dict(zip(tracking.BITS, tracking.plate_lags(names, data, frame)))
+        assert found[heavy] == pytest.approx(lags[heavy], rel=0.03)
+        assert found[light] == pytest.approx(lags[light], rel=0.03)
+        assert max(found, key=found.get) == heavy
+        others = [found[bit] for bit in tracking.BITS if bit not in (heavy, light)]
+        assert others == pytest.approx([RON_C] * 7, rel=0.02)
+
+
+def test_plate_lag_known_values():
+    # bot3: 1 ns x (80 + 135) / 80 = 2.6875 ns; bot0: 1 ns x (10 + 30) / 10 = 4 ns
+    names, data, frames, _lags = rc_ramp_record({"bot3": 135e-15, "bot0": 30e-15})
+    found = dict(zip(tracking.BITS, tracking.plate_lags(names, data, frames[1])))
+    assert found["bot3"] == pytest.approx(2.6875e-9, rel=0.03)
+    assert found["bot0"] == pytest.approx(4e-9, rel=0.03)
+
+
+def test_plate_lags_missing_plate_fails():
+    names, data, frames, _lags = rc_ramp_record()
+    names = [name if name != "v(xana.bot3)" else "v(xana.other)" for name in names]
+    with pytest.raises(KeyError):
+        tracking.plate_lags(names, data, frames[0])
+
+
+def test_plate_lags_garbled_plate_fails():
+    names, data, frames, _lags = rc_ramp_record()
+    data = data.copy()
+    data[:, names.index("v(xana.bot5)")] = np.nan
+    with pytest.raises(ValueError):
+        tracking.plate_lags(names, data, frames[0])
+
+
+def test_plate_lags_flat_ramp_fails():
+    names, data, frames, _lags = rc_ramp_record()
+    with pytest.raises(ValueError):
+        tracking.plate_lags(names, data, {**frames[0], "slope": 0.0})
+
+
+def test_plate_tau_known_answers():
+    # equal lags give that lag; the MSB alone counts 128/256, the dummy alone 1/256
+    assert tracking.plate_tau([3e-9] * 9) == pytest.approx(3e-9)
+    assert tracking.plate_tau([2e-9] + [0.0] * 8) == pytest.approx(1e-9)
+    assert tracking.plate_tau([0.0] * 8 + [2.56e-9]) == pytest.approx(0.01e-9)
+
+
+def test_plate_tau_of_an_extra_capacitor():
+    # 135 fF more on bot3 (80 fF) raises its lag from 1 ns to 2.6875 ns, and tau by 8/256 of the rise
+    base = tracking.plate_tau([RON_C] * 9)
+    heavier = tracking.plate_tau([RON_C] * 4 + [2.6875e-9] + [RON_C] * 4)
+    assert heavier - base == pytest.approx(1.6875e-9 * 8 / 256)
+
+
+@pytest.mark.parametrize("lags", [[1e-9] * 8, [1e-9] * 8 + [np.nan], "garbled"])
+def test_plate_tau_garbled_fails(lags):
+    with pytest.raises(ValueError):
+        tracking.plate_tau(lags)
+
+
+def test_plate_loads_known_answer():
+    # lag = Ron (C_i + C_b) with Ron 1 kohm and C_b 30 fF on every plate
+    row = {"resistances": [1e3] * 9,
+           "plate_lags": [1e3 * (weight * UNIT + 30e-15) for weight in tracking.WEIGHTS]}
+    assert tracking.plate_loads(row, UNIT) == pytest.approx([30e-15] * 9)
