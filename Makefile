@@ -24,25 +24,29 @@ build/rtl/lsar_ctrl_cosim: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/lsar_ctrl_cosim.sv rtl/lsar_ctrl.sv
 
-# DRAWN SAMPLING CORE
-gds: build/gds/lsar_sampler.gds
+# DRAWN SAMPLING CORE AND COMPARATOR
+gds: build/gds/lsar_sampler.gds build/gds/lsar_comp.gds
 
 build/gds/lsar_sampler.gds: $(wildcard layout/*.py) $(PYTHON_VENV)/.done
 	mkdir -p build/gds
 	$(PY) layout/lsar_sampler.py $@
 
+build/gds/lsar_comp.gds: $(wildcard layout/*.py) $(PYTHON_VENV)/.done
+	mkdir -p build/gds
+	$(PY) layout/lsar_comp.py $@
+
 # DATASHEET PLOTS
 # From bench runs kept in build/plots: the sampler bench at slow_cold, the model at fast_hot,
-# one conversion of level 127 at typical, and the drawn core's GDS.
+# one conversion of level 127 at typical, and the GDS of both drawn cells.
 PLOT_RUNS := build/plots
 HELD_RUN := $(PLOT_RUNS)/sampler/spec/sampler/slow_cold
 MODEL_RUN := $(PLOT_RUNS)/model/spec/model/fast_hot
 CONVERSION_RUN := $(PLOT_RUNS)/conversion/spec/dc_levels/typical_level_127.0
 
-plots: doc/layout_lsar_sampler.png doc/spectrum_sampler.png
+plots: doc/layout.png doc/spectrum_sampler.png
 
-doc/layout_lsar_sampler.png: build/gds/lsar_sampler.gds layout/plot.py
-	$(PY) layout/plot.py $< $@
+doc/layout.png: build/gds/lsar_sampler.gds build/gds/lsar_comp.gds layout/plot.py
+	$(PY) layout/plot.py $@ build/gds/lsar_sampler.gds build/gds/lsar_comp.gds
 
 $(HELD_RUN)/held.csv:
 	signoff sim signoff/lentil_sar.toml sampler --corner slow_cold --out $(PLOT_RUNS)/sampler

@@ -55,18 +55,20 @@ Xgc rst VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * minimum width, so the charge released at CKC rise lifts lp and ln by under 0.07 V, L 0.35 for leakage
 Xrlp lp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xrln ln CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* evens lp and ln at reset start, so the rising latch node does not kick the other one past AVDD, W 0.84 holds lp within 0.08 V at fast_hot
-Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Holds the drains while the tail settles. The width balances the channel charge that
-* the pair pushes into its drains as the tail falls (fn at 2.07 V with 0.42 um at
-* fast_hot) against the release step at rst rise (fp at 2.05 V with 0.84 um).
-Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* Fast pull-up at CKC fall against TOP steps through the input device. When the code
-* returns to 128 TOP falls up to 0.74 V as the reset starts, and with 0.6 um fp went to
-* -0.09 V at ss -40C and 1.98 V. L 0.35 for leakage.
-Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
-Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Joins lp and ln through the reset. While the TOP-side input device charges the tail it
+* holds one drain low, and at 0.84 um the latch regenerated inside the reset and the late
+* rise of lp coupled ln to 2.09 V at fast_hot. At 2 um both rise together.
+Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Holds the drains while the tail settles, against the channel charge that the input
+* device on TOP takes from its drain as the tail falls (fp at 2.09 V with 0.6 um at
+* ss -40C and 1.98 V).
+Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Pull-up at CKC fall against TOP steps through the input device, before rst follows.
+* With the drain holders at 1.2 um the total pull-up at reset start is that of the
+* earlier 1.2 um here with 0.6 um holders, so fp's rise is no faster. L 0.35 for leakage.
+Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * ISOLATION BUFFERS
 * Two inverters sit between the latch nodes and the set-reset latch. A NAND input tied

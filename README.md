@@ -127,4 +127,4 @@ Other targets:
 | `make crossings` | each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log |
 | `make gmid` | the gm/ID tables in gmid/, from the kit's models |
 
-The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the drawn core in doc/layout_lsar_sampler.png.
+The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the two drawn cells in doc/layout.png.

@@ -102,7 +102,7 @@ The self-checking testbench converts every code from 0 to 255 with single START 
 
 ## Layout
 
-![lsar_sampler](layout_lsar_sampler.png)
+![lsar_sampler and lsar_comp](layout.png)
 
 The drawn core is 147 x 72 um and is written by `make gds` (layout/lsar_sampler.py with gdstk). The switch group sits above the phase-generator row. The nine thick segments and nine pfet_01v8 segments are built from one unit finger each (0.625/0.5 and 0.5/0.15), 32 to 1 and 16 to 1 fingers, in one orientation. C3 sits under the boost devices with BOOT on a short met4 stack, and the BOOT pfets share their own n-well. The phase generator is one row of gates under a row of its MIM loads.
 

@@ -83,3 +83,29 @@ With the stress bench judging every instant and the crossings run, three compara
 - fp fell to -0.09 V at ss, -40 C and 1.98 V when the code returned to 128 at the end of a conversion. TOP then falls by up to 0.74 V just as the reset starts, and the input device still conducts. The CKC-gated pull-ups went from 0.6 um to 1.2 um, which halves the dip.
 
 In the stress bench as it then was, the comparator's devices saw at most 2.06 V at every corner and crossing. Once the bench's first conversion sampled 0 V as intended, the latch NMOS xnlp and xnln read 2.09 V at fast_hot in the CI run on commit e4659a3, when TOP sits near 1.5 V in the MSB decision.
+
+## Latch regeneration during reset
+
+The stress bench on commit a1e6593 read 2.093 V across the latch NMOS at fast_hot and 2.089 V across the input device and the drain holder of fp at ss, -40 C and 1.98 V. We traced both in copies of the stress run folders (`signoff sim signoff/lentil_sar.toml stress --corner fast_hot` and `signoff sim scripts/crossings.toml stress --corner slow_cold_high`), with the comparator subcircuit edited in cells.spice and each device's worst terminal pair ranked from the saved transient.
+
+- fast_hot, reset start. TOP sits near 1.47 V and REFN at 0.9 V. While the reset pulls fp and fn up, the tail is charged through the TOP-side input device, which holds fp low until the tail reaches about 0.74 V. fn has no such load and reaches AVDD in 0.4 ns. The latch NMOS then see unequal sources, and the latch regenerates inside the reset with lp low and ln high, faster than the 0.84 um equaliser can join them. When the input device cuts off, fp and lp jump by 0.6 V in 0.2 ns and couple into ln through the gates of xnlp and xplp. ln reached 2.093 V.
+- ss, -40 C, 1.98 V, evaluation start. The tail falls from 0.89 V, and the input device on TOP (1.48 V) forms its channel with charge taken from fp. Only the 0.6 um drain holder holds fp then, because the CKC-gated pull-up is already off. fp reached 2.089 V.
+
+Three attempts, each run at both cases:
+
+| Attempt | Change | fast_hot, worst comparator device | ss -40 C 1.98 V, worst comparator device |
+|---|---|---|---|
+| 1 | lp and ln holders gated by rst and doubled to 0.84 um, drain holders doubled to 1.2 um, rst driven by a 0.42/1 PMOS so the wider holders release slowly | 2.113 V, ln at reset start | 2.073 V, lpd (fp no longer above 2.06 V) |
+| 1b | as 1 with the CKC-gated pull-ups cut to 0.6 um | 2.104 V, ln | 2.068 V, the OUTN buffer |
+| 1c | only the lp and ln holders gated by rst and doubled | 2.105 V, ln | 2.089 V, fp |
+| 2 | a PMOS equaliser on CKC beside the NMOS one, 0.84 um and 1.68 um, with and without the wider drain holders | 2.12 to 2.21 V, lp and ln at CKC rise | 2.10 to 2.16 V |
+| 3 | equaliser widened from 0.84 um to 2 um, drain holders 0.6 to 1.2 um, CKC-gated pull-ups 1.2 to 0.6 um | 2.071 V, OUTN in a set-reset latch flip | 2.076 V, lnb at reset start |
+
+Stronger pull-ups on the latch nodes made the overshoot worse, because they also speed up the low node that couples into the high one. The PMOS equaliser turns off at CKC rise with both latch nodes floating at AVDD, and its channel charge lifts both of them. Attempt 3 removes the cause. The 2 um equaliser joins lp and ln before the latch can regenerate, so both rise together and fp's late jump no longer finds one of them already at AVDD. The drain holders and the CKC-gated pull-ups swapped widths, so fp is held twice as firmly at evaluation start while the total pull-up at reset start is unchanged. The kept design is attempt 3. Variants of it with rst driven by the weaker PMOS read rst itself at 2.065 to 2.071 V at fast_hot and were not kept.
+
+With attempt 3 the ten-seed comparator offset is -0.59 to 3.47 mV at fast_hot and -0.77 to 3.29 mV at slow_cold, against -0.62 to 3.51 mV and -0.99 to 3.29 mV before (`signoff sim signoff/lentil_sar.toml comparator --corner X`, schematic comparator).
+
+What remains above 2.05 V in the comparator is two edges that the attempts did not address.
+
+- OUTN reaches 2.071 V at fast_hot when the set-reset latch flips. OUTP rises in 0.2 ns, and xsn2 turns off under it and leaves its channel charge on OUTN, which then has no conducting device to AVDD until xsn4 pulls it down.
+- lnb reaches 2.076 V at ss, -40 C and 1.98 V when ln rises at reset start. The channel that forms under the buffer NMOS xbn3 and under the bleed device xbfp takes its charge from lnb faster than the 0.84 um buffer PMOS returns it.

@@ -14,7 +14,7 @@ The model bench (benches/model_sndr.py, bench `model`) simulates the blocks at t
 
 | Parameter | Run | How it is read |
 |---|---|---|
-| τ(VIN) at eight levels from 0 to 1.2 V | tracking sweep: the whole analog top with the extracted core, PWL logic, eight frames | τ = R_s·C_in(VIN) + Σ (C_i/C_tot)·Ron_i(VIN)·C_i + R_reset·C_tot. Ron_i is the drop across each segment under a test current of 50 nA per unit. The source term and the reset-gate term come from a 0.05 V ramp into each level while tracking: the lag across the 1 kΩ source and TOP's rise over VCM, each divided by the ramp rate |
+| τ(VIN) at eight levels from 0 to 1.2 V | tracking sweep: the whole analog top with the extracted core, PWL logic, eight frames | τ = R_s·C_in(VIN) + Σ (C_i/C_tot)·lag_i(VIN) + R_reset·C_tot. All three terms come from a 0.05 V ramp into each level while tracking, each divided by the ramp rate: the lag across the 1 kΩ source, each bottom plate's lag behind VIN, and TOP's rise over VCM. A plate's lag is Ron_i·(C_i + C_b,i), where C_b,i is its own load (ballast MIM, wire and junctions). Ron_i, the drop across each segment under a test current of 50 nA per unit, is printed beside it, and the bench writes every term at every level to sweep.csv |
 | Unit capacitance C_u | same run | the current into a lone 2.1 x 2.1 um MIM under a 1 V/us ramp |
 | Bit weights and the gain k | same run | each frame toggles one bit after sampling and reads TOP − REFN 180 ns after each code. The dummy is taken equal to bit 0 |
 | Droop rate(VIN) | same run | TOP − REFN over cycles 4 to 10 of each frame, referred to the input through k |
@@ -28,7 +28,9 @@ The sampler bench prints sampler.model_gap_db. It runs the same tracking sweep, 
 
 ## Failures met
 
-**Ron alone does not explain the quieter corners.** With τ taken from the segments' Ron·C alone, the model's THD of the sampler bench's record is 5.8, 3.3 and 7.3 dB below the extracted core's at typical, slow_cold and fast_hot (a scratch computation from the Ron values that `signoff sim signoff/lentil_sar.toml sampler -j 3` printed in a run made while the model was written, before the CI run). The 1 kΩ bench source drives the array, C3's bottom plate through the CMOS pair and the junctions of the switches while tracking, about 3.4 pF in all, and the top-plate reset gate carries the array's current into VCM. The ramp in each sweep frame measures both as lags. With them in τ(VIN) the same runs give gaps of 2.1, 2.7 and 2.5 dB (the limit is 3 dB). The model still reads quieter than the transistors at every corner, so a small nonlinear term is missing. We have not found it.
+**Ron alone does not explain the quieter corners.** With τ taken from the segments' Ron·C alone, the model's THD of the sampler bench's record is 5.8, 3.3 and 7.3 dB below the extracted core's at typical, slow_cold and fast_hot (a scratch computation from the Ron values that `signoff sim signoff/lentil_sar.toml sampler -j 3` printed in a run made while the model was written, before the CI run). The 1 kΩ bench source drives the array, C3's bottom plate through the CMOS pair and the junctions of the switches while tracking, about 3.4 pF in all, and the top-plate reset gate carries the array's current into VCM. The ramp in each sweep frame measures both as lags. With them in τ(VIN) the same runs give gaps of 2.1, 2.7 and 2.5 dB (the limit is 3 dB).
+
+**Each plate's own load.** The model still read quieter than the transistors at every corner, by 2.13, 2.68 and 2.52 dB in the CI run on commit a1e6593. The segment term used Ron_i·C_i with C_i the plate's array share alone. Each upper plate also carries a ballast MIM of about 135 fF, the smaller ones about 35 fF, and every plate its wire and the junctions of its switches and drivers, so a plate lags VIN by Ron_i·(C_i + C_b,i). Both Ron_i and the junctions change with VIN, so the missing term is nonlinear. The load holds none of the sampled charge but slows the plate, and the held charge on TOP is Σ C_i·(V_top − V(bot_i)), so each plate's lag counts by its array share C_i/C_tot. The plates' lags are now read from the same ramp as the other two terms (tracking.plate_lags), and the segment term is Σ (C_i/C_tot)·lag_i. The sampler bench prints each plate's lag, the old and new segment terms, the signed gap and the HD2 of both records. The gaps after the change are in the README's results table.
 
 **A bench file named after the package.** The bench script was first benches/model.py. The benches folder comes first on the path, so `import model` found the script and the sampler bench failed to import. The script is benches/model_sndr.py.
 
