@@ -32,9 +32,10 @@ Xpln ln lp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * fp and fn are held at AVDD until the tail node has settled, because the input pair
 * draws 40 % of its new channel charge from its drains. Released at CKC rise, both
 * drains floated up to 0.44 V above AVDD at fast_hot.
-* L 0.35 for leakage
-Xdp1 ckb CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xdn1 ckb CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Drives the 2 um equaliser as well. At 0.84/0.42 the equaliser's channel lifted ckb to
+* 2.09 V at reset start at ss -40C and 1.98 V. L 0.35 for leakage.
+Xdp1 ckb CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xdn1 ckb CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 9 uA into 50 fF gives about 5 ns at typical, 3 ns at fast_hot and 10 ns at slow_cold, table pfet_01v8 L=1
 Xdp2 dly ckb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdn2 dly ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,10 +75,12 @@ Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.
 * Two inverters sit between the latch nodes and the set-reset latch. A NAND input tied
 * straight to lp or ln loads it by a state-dependent gate capacitance, which made the
 * comparator keep its previous decision for inputs up to several mV.
-* minimum load, both start every evaluation in the same state, L 0.35 for leakage
-Xbp1 lpb lp AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Small load, both start every evaluation in the same state, L 0.35 for leakage. The PMOS
+* holds lpb against the channel that forms under xbn1 and the bleed device as lp and fn
+* rise at reset start, which lifted lpb to 2.09 V at ss -40C and 1.98 V with 0.84 um.
+Xbp1 lpb lp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xbn1 lpb lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xbp3 lnb ln AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xbp3 lnb ln AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xbn3 lnb ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * drives one NAND input, L 0.35 for leakage
 Xbp2 lpd lpb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26

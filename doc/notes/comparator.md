@@ -105,7 +105,17 @@ Stronger pull-ups on the latch nodes made the overshoot worse, because they also
 
 With attempt 3 the ten-seed comparator offset is -0.59 to 3.47 mV at fast_hot and -0.77 to 3.29 mV at slow_cold, against -0.62 to 3.51 mV and -0.99 to 3.29 mV before (`signoff sim signoff/lentil_sar.toml comparator --corner X`, schematic comparator).
 
-What remains above 2.05 V in the comparator is two edges that the attempts did not address.
+Attempt 3 was then carried to the drawn comparator, whose extraction the converter benches simulate, and two consequences of it were mended there (stress runs as above, on a copy of the project with the committed DAC).
 
-- OUTN reaches 2.071 V at fast_hot when the set-reset latch flips. OUTP rises in 0.2 ns, and xsn2 turns off under it and leaves its channel charge on OUTN, which then has no conducting device to AVDD until xsn4 pulls it down.
-- lnb reaches 2.076 V at ss, -40 C and 1.98 V when ln rises at reset start. The channel that forms under the buffer NMOS xbn3 and under the bleed device xbfp takes its charge from lnb faster than the 0.84 um buffer PMOS returns it.
+| Step on the extraction | fast_hot, worst comparator device | ss -40 C 1.98 V, worst comparator device |
+|---|---|---|
+| attempt 3 | under 2.068 V (bench 2.0887 V, the DAC) | 2.088 V, ckb at reset start (xdp1, xdp2) |
+| ckb driver doubled to 1.68/0.84, because the 2 um equaliser's channel lifted ckb | under 2.068 V | 2.090 V, lpb at reset start |
+| lpb and lnb buffer PMOS doubled to 1.68 um | under 2.068 V | 2.078 V, lpb at reset start |
+
+With the stronger ckb driver the equaliser turns on sooner, and the low latch node rises faster under its buffer. The channel that forms under the buffer NMOS and the bleed device then takes its charge from lpb, which the 0.84 um PMOS could not return in time. The final step is kept.
+
+What remains above 2.05 V in the comparator is two edges that the attempts did not remove.
+
+- OUTN reached 2.071 V at fast_hot in the schematic when the set-reset latch flips (on the extraction it stays under 2.068 V). OUTP rises in 0.2 ns, and xsn2 turns off under it and leaves its channel charge on OUTN, which then has no conducting device to AVDD until xsn4 pulls it down.
+- lpb and lnb reach 2.078 V at ss, -40 C and 1.98 V when the low latch node rises at reset start, for the reason above, now against the 1.68 um buffer PMOS.
