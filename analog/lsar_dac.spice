@@ -311,7 +311,7 @@ XCB7 BOT7 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * nodes, which carry only a few fF.
 * A PHD or PHD_B device that drives UP or DN is kept small and short. The phase edges take about
 * 0.3 ns, and its gate-to-channel charge lands on a node that only this device holds at that moment.
-* The pull-downs of bits 4 to 0 and the dummy are a minimum switch under a device with its gate on
+* The pull-downs of bits 4 to 0 and the dummy are a short switch at VSS under a device with its gate on
 * AVDD, so that little channel charge reaches the plate when they turn off at tracking start.
 * bit 7
 XRD7 D7_A DF7 VSS sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kohm, 45 fF of bit 7 code gates
@@ -329,7 +329,7 @@ XMPD7 BOT7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd
 * bit 6
 XRD6 D6_A DF6 VSS sky130_fd_pr__res_high_po_0p35 l=49.2 $ 50 kohm, 19 fF of gates
 XMUA6 UP6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.25 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ L 0.25 um halves the charge pushed into UP6 as the code rises
-XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 4x the PHD NMOS
+XMUB6 UP6 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, bits 6 to 0 are parked low whenever PHD falls, and at 5.04/0.35 its channel lifted UP6 24 mV above AVDD at PHD rise
 XMUC6 UP6 PHD US6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD6 US6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ bit 7 / 2
 XMDA6 DS6 DF6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as short as XMDB6, at 0.35 um DS6 settled near VSS while the bit was set and the falling code took it to -0.13 V
@@ -342,7 +342,7 @@ XMPD6 BOT6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * bit 5
 XRD5 D5_A DF5 VSS sky130_fd_pr__res_high_po_0p35 l=69.3 $ 70 kohm, 14 fF of gates
 XMUA5 UP5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as bit 6
-XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 4x the PHD NMOS
+XMUB5 UP5 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC5 UP5 PHD US5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD5 US5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 7 / 3
 XMDA5 DS5 DF5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
@@ -350,12 +350,12 @@ XMDB5 DN5 PHD_B DS5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMDC5 DN5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMDD5 DN5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU5 BOT5 UP5 VREF VREF sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of bit 6
-XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1/8 of the pull-up in W/L, the largest plate held low while TOP falls in the MSB decision, at 0.42 um it reached -0.13 V at ss -40C and 1.98 V
+XMPD5 BOT5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the largest plate held low while TOP falls in the MSB decision, -0.070 V at 0.84 um at ss -40C and 1.98 V, while at 1.26 um its own fall took BOT7 and BOT6 to -0.079 V
 
 * bit 4
 XRD4 D4_A DF4 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ 100 kohm, 8 fF of gates
 XMUA4 UP4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
-XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
+XMUB4 UP4 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC4 UP4 PHD US4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD4 US4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDA4 DS4 DF4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
@@ -363,13 +363,13 @@ XMDB4 DN4 PHD_B DS4 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMDC4 DN4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMDD4 DN4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU4 BOT4 UP4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of bit 5
-XMPS4 BOT4 AVDD PM4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMPD4 the Ron of the old 0.42/0.6 within 8%
-XMPD4 PM4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMPS4 BOT4 AVDD PM4 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the 0.42 um stack, which let BOT4 follow TOP to -0.109 V in the MSB decision at ss -40C and 1.98 V
+XMPD4 PM4 DN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ switch
 
 * bit 3
 XRD3 D3_A DF3 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
 XMUA3 UP3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
-XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
+XMUB3 UP3 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC3 UP3 PHD US3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD3 US3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDA3 DS3 DF3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
@@ -377,13 +377,13 @@ XMDB3 DN3 PHD_B DS3 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMDC3 DN3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMDD3 DN3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU3 BOT3 UP3 VREF VREF sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of bit 4
-XMPS3 BOT3 AVDD PM3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMPD3 the Ron of the old 0.42/1.2 within 5%
-XMPD3 PM3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, an eighth of the channel charge of 0.42/1.2
+XMPS3 BOT3 AVDD PM3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.95 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the 0.42 um stack, at which BOT3 reached -0.085 V in the MSB decision
+XMPD3 PM3 DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, short to keep its channel charge off the plate
 
 * bit 2
 XRD2 D2_A DF2 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
 XMUA2 UP2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
-XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
+XMUB2 UP2 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC2 UP2 PHD US2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD2 US2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDA2 DS2 DF2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
@@ -391,13 +391,13 @@ XMDB2 DN2 PHD_B DS2 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMDC2 DN2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMDD2 DN2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
 XMPU2 BOT2 UP2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-XMPS2 BOT2 AVDD PM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
-XMPD2 PM2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 3
+XMPS2 BOT2 AVDD PM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.95 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 3, BOT2 reached -0.068 V at 0.42 um
+XMPD2 PM2 DN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 3
 
 * bit 1
 XRD1 D1_A DF1 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
 XMUA1 UP1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
-XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
+XMUB1 UP1 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC1 UP1 PHD US1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD1 US1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDA1 DS1 DF1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6
@@ -411,7 +411,7 @@ XMPD1 PM1 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * bit 0
 XRD0 D0_A DF0 VSS sky130_fd_pr__res_high_po_0p35 l=99.4 $ as bit 4
 XMUA0 UP0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as bit 6
-XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x the PHD NMOS
+XMUB0 UP0 PHD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 6
 XMUC0 UP0 PHD US0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, a 1 um gate here coupled 0.25 V into PHD
 XMUD0 US0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 7 / 6
 XMDA0 DS0 DF0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 6

@@ -109,10 +109,15 @@ xspl PD_A SPLIT_A spl_n AVDD VSS lsar_phase_nor2 ; SPLIT_A at the output end, so
 xsplgap spl_n spl_late_n AVDD VSS lsar_phase_delay
 xsplgap2 spl_late_n spl_later_n AVDD VSS lsar_phase_delay
 xsplgap3 spl_later_n spl_last_n AVDD VSS lsar_phase_delay
-xsplj spl_n spl_last_n spl_p AVDD VSS lsar_phase_nand2
-xsplq spl_p spl_q AVDD VSS lsar_phase_inv
-xspld spl_q SPL AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
-xsplb SPL SPL_B AVDD VSS lsar_phase_inv wn=1 wp=2 ; 50 fF of reservoir switches
+* The SPL chain is tapered for slow edges. Each stage output was kicked up to
+* 93 mV past a rail at slow_cold_high by the channel charge of its own input
+* devices, because a wide NAND drove a minimum inverter and a wide SPL driver
+* drove a wide SPL_B inverter. The NAND is now minimum and loaded by a wide
+* xsplq, and SPL falls through a narrower NMOS into a minimum xsplb.
+xsplj spl_n spl_last_n spl_p AVDD VSS lsar_phase_nand2 wn=0.42 wp=0.42
+xsplq spl_p spl_q AVDD VSS lsar_phase_inv wn=1 wp=2
+xspld spl_q SPL AVDD VSS lsar_phase_inv wn=0.7 wp=2 ; 50 fF of reservoir switches
+xsplb SPL SPL_B AVDD VSS lsar_phase_inv ; about 25 fF of reservoir and keeper gates
 
 * COMPARATOR CLOCK
 * CLK_A toggles in every cycle, so it sees one NOR3 input and nothing else.

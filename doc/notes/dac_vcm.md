@@ -84,3 +84,41 @@ With the kept design we reran the stress bench at the corners and the crossings 
 | dc_levels, fast_hot, levels 3 and 252 | not rerun | codes 3 and 252 (0 LSB) |
 
 The stronger pull-down moves little else. TOP's lowest point at ss, -40 C and 1.98 V dropped from 0.345 V to 0.321 V, at the hold of the full-scale sample where bits 6 to 0 fall together. The ten-seed comparator offset at fast_hot spans -0.62 to 3.51 mV, against -0.55 to 3.58 mV with the previous DAC in a copy of the configuration (`signoff sim signoff/lentil_sar.toml comparator --corner fast_hot`). The doubled gate delays DN5 by about 0.02 ns at PHD rise, and in a scratch run the driver spread at the AVDD/2 crossing became 0.19 ns at slow_cold (0.17 ns before).
+
+## Pull-up gates and held plates at high supply
+
+With AVDD at 1.98 V the stress bench still put up to 2.087 V across DAC devices. The limit is 2.1 V, and we aim for 2.05 V. Two events set these figures.
+
+At the hold edge the plates float between PHS falling and PHD rising. At fast_hot PHT falls at 3346.2 ns and PHS at 3349.1 ns. GATE falls from 1.64 V to 0 V between 3349.8 and 3351.0 ns, and PHD crosses AVDD/2 at 3351.3 ns. The thick segments give their channel and overlap charge to the plates and to VIN. The plates first fall together with VIN, which sits behind the bench's 1 kohm (VIN -0.058 V at 3350.4 ns). Once the segments are off, VIN recovers, but the plates stay low until the drivers take them at 3351.7 ns. BOT7 reaches -0.088 V, BOT6 -0.081 V, BOT5 -0.070 V and BOT2 -0.058 V. The DAC adds to this at PHD rise. The PHD-gated PMOS of every NAND (5.04/0.35 on bit 6, 1.68/0.35 on bits 4 to 0) gave its channel charge to UP as it turned off, and every UP node rose 24 mV above AVDD just as the plates reached their lowest. The pull-ups of bits 7, 6 and 5 saw 2.087, 2.083 and 2.073 V.
+
+In the MSB decision at ss, -40 C and 1.98 V, BOT7 still falls well ahead of BOT6 (see the section above). TOP fell from 1.423 V to 1.001 V within 3.5 ns, and every plate held by a pull-down followed it. The 0.42 um stack of bit 4 has twice the time constant of bit 5 with the same ballast beside it. BOT4 reached -0.104 V, which put 2.084 V across its pull-up and across the AVDD-gated device of its stack. BOT3 reached -0.082 V, BOT5 -0.072 V and BOT2 -0.064 V.
+
+We made three attempts, each checked with `signoff sim signoff/lentil_sar.toml stress --corner fast_hot` and `signoff sim scripts/crossings.toml stress --corner slow_cold_high`. The post-script deletes the raw file, so the DAC figures come from `ngspice -b run.sp` rerun in a copy of each run folder. The benches now simulate the comparator from its extraction, which sets the bench maximum, and that extraction changed between attempts 1 and 2. The figures before the change come from a copy of the attempt 1 decks with the old DAC.
+
+- The PHD-gated PMOS of bits 6 to 0 became 0.42/0.25. The code is parked at 128 whenever PHD falls, so the code PMOS already holds UP high for these bits, and the PMOS only has to keep the gate a NAND. The stack of bit 4 was tripled and those of bits 3 and 2 doubled. UP6 to UP0 now stay within 4 mV of AVDD at PHD rise. In the MSB decision BOT4, BOT3 and BOT2 stayed above -0.041, -0.051 and -0.032 V, and BOT5, with its pull-down unchanged, reached -0.070 V.
+- The bit 5 pull-down was widened to 1.26 / 0.3 um and the bit 4 pull-up to 2.4 um, to hold BOT5 in the MSB decision while bit 4 still rose as fast as before against it in the bit 5 decision. BOT5 stayed above -0.06 V, but the wider pull-up barely sped up BOT4, because its current is near saturation at ss, -40 C, and TOP falling holds BOT4 back. BOT7 and BOT6 fell to -0.079 V in the bit 5 decision. This attempt was dropped.
+- On top of the first attempt, the PHD PMOS of the MSB NAND was moved to VREF, with its n-well, and widened to 1.68/0.25. UP7 then sat at VREF while tracking, so the MSB pull-up had no gate overdrive and its gate no longer spanned AVDD plus the dip at the hold edge. The bit 5 pull-down became 1.0 / 0.3 um, between the two earlier widths. Every DAC device at ss, -40 C and 1.98 V stayed at or below 2.049 V, and XMPU7 left the list at fast_hot. The idle MSB pull-up leaked into the plate, and through the sampler into VIN, while tracking. At fast_hot with VIN at 0 V this raised VIN by 0.22 mV through the bench's 1 kohm, about 0.2 uA, and the leak vanishes as VIN approaches VREF. That bow in the held samples took sampler_thd at fast_hot to -81.42 dBc (-92.32 dBc with the MSB NAND restored), and model_thd_agreement missed with 15.55 dB against its 3 dB (`signoff sim signoff/lentil_sar.toml sampler --corner fast_hot`). The MSB NAND was restored and only the bit 5 width was kept.
+
+| Run | fast_hot, max_thin_oxide_v | fast_hot, worst DAC device | ss -40 C 1.98 V, max_thin_oxide_v | ss -40 C 1.98 V, worst DAC device |
+|---|---|---|---|---|
+| before | 2.1122 V | XMPU7 2.087 V | 2.1219 V | XMPS4, XMPU4 2.084 V |
+| attempt 1 | 2.1131 V | XMPU7 2.090 V | 2.1220 V | XMPU7 2.080 V, then XMPD5 2.050 V |
+| attempt 2 | 2.0878 V | XMPU7 2.090 V | 2.0915 V | XMPU7 2.080 V, then XMPD7 2.059 V |
+| attempt 3 | 2.0815 V | XMPU6 2.062 V | 2.0915 V | XMPU6 2.049 V |
+| kept design | 2.0879 V | XMPU7 2.090 V, then XMPU6 2.063 V | 2.0891 V | XMPU7 2.080 V, then XMPD7, XMPD6 2.051 V |
+
+With the kept design at ss, -40 C and 1.98 V, BOT5 reaches -0.053 V in the MSB decision and BOT7 and BOT6 -0.071 V in the bit 5 decision, where XMPD7 and XMPD6 read 2.051 V. The comparator extraction changed again before these last runs, and with the earlier one the same DAC sizes of bit 5 left BOT7 and BOT6 at -0.065 V (attempt 3).
+
+The bench maxima of the first two rows are the comparator and its output buffers on the earlier extraction, and those of attempts 2 and 3 and of the kept design at ss, -40 C the comparator. With the kept design the fast_hot maximum is XMPU7 itself, as the signoff run prints it (2.088 V). The reruns in a copy of a run folder reproduce the signoff run's figures within 3 mV.
+
+The kept design is attempt 1 with the 1.0 um bit 5 pull-down. We ran the other checks with it.
+
+| Run | Command | Figure |
+|---|---|---|
+| stress, ff 105 C 1.98 V, passives high | `signoff sim scripts/crossings.toml stress --corner fast_hot_high_passives_high` | 2.0762 V, set by XMPU7 (2.076 V) |
+| dc_levels, slow_cold, level 3 | `signoff sim signoff/lentil_sar.toml dc_levels --corner slow_cold --at level=3` | code 3 (0 LSB) |
+| dc_levels, fast_hot, level 252 | `signoff sim signoff/lentil_sar.toml dc_levels --corner fast_hot --at level=252` | code 252 (0 LSB) |
+| powerdown, fast_hot | `signoff sim signoff/lentil_sar.toml powerdown --corner fast_hot` | 3.2 nA (AVDD plus VREF) |
+| sampler, fast_hot | `signoff sim signoff/lentil_sar.toml sampler --corner fast_hot` | sampler_thd -92.32 dBc, model_thd_agreement 4.07 dB (missed, 3 dB allowed). The old DAC gives -92.17 dBc and 4.25 dB in the same bench, run from a copy of the project with the old lsar_dac, so the gap does not come from this change |
+
+What is left above 2.05 V at fast_hot comes from the hold-edge dip itself. XMPU7, XMPU6 and XMPU5 (2.090, 2.063 and 2.053 V) see AVDD on their gates against their plates, and the pfet segments of the sampler on BOT7 see 2.067 V, with PHS_B at AVDD. At ff, 105 C and 1.98 V with high passives XMPU7 reads 2.076 V. The DAC only sees PHD and PHD_B, so none of its devices can hold the plates in that window, and a gate parked lower costs input leakage (see attempt 3). The fix belongs in the sampling core. In a scratch copy of the attempt 1 fast_hot deck we removed one of the two fingers of the gate-line pull-down from the extraction. GATE then fell over about 2 ns and returned more of its charge to VIN while the segments were still on. BOT7 reached -0.067 V instead of -0.088 V, BOT6 -0.061 V and BOT5 -0.054 V. XMPU7 read 2.062 V, XMPU6 2.042 V and the BOT7 pfet segment 2.047 V. GATE was still at 0.36 V when PHD rose, which is below the segments' threshold with VIN at 0 V but leaves less margin, so a slower gate line has to be checked against PHD at slow_cold and with a high input. lsar_boost and lsar_phase were not changed.

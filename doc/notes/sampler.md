@@ -58,3 +58,46 @@ The PHS_B stage's Miller bump lifted the pfet segment gates 80 mV above AVDD at 
 ## PHD edges and the pre-driver gates
 
 A fast PHD fall coupled the MSB pull-up gate 0.15 V below VSS through the wide PHD-gated PMOS of its NAND. PHD now falls through a narrow NMOS (its rise is unchanged), and PHD_B gets a 102 fF MIM and a wider driver, like PHD.
+
+## SPL chain taper
+
+In the stress bench at slow_cold_high the SPL chain (xsplj, xsplq, xspld, xsplb) had every output kicked past a rail by its own input edge. When the split starts, spl_p rises at about 5 V/ns, and the channel charge of the xsplq PMOS that is being turned off, with its overlaps and the 0.49 fF spl_p wire beside spl_q, lifts spl_q before the NMOS can conduct. The node is held only by that weakening PMOS and carries little more than the xspld gate, so it reached 2.073 V. The join does the same thing in the other direction (-0.080 V), and SPL kicks SPL_B in the same way (2.062 V and -0.068 V). The cause was the taper. A 0.84 um NAND drove a minimum inverter, so spl_p had fast edges, and a 1/2 um SPL_B inverter sat on the fast SPL edge.
+
+Making only xsplq or xsplj larger or smaller moved the peaks by about 20 mV at most, and a smaller xspld helped SPL_B but made spl_q worse. We chose the sizes from ngspice runs of a copy of the extracted stress deck, with the devices resized in place. The kept change is:
+
+- xsplj is a minimum NAND (0.42/0.42 um), loaded by xsplq at 1/2 um, so spl_p has slower edges
+- xspld has a 0.7 um NMOS, so SPL falls more slowly at the join
+- xsplb is a minimum inverter (0.42/0.84 um) on about 25 fF of reservoir and keeper gates
+
+Only the sizes in the gate table of the layout changed. Every device stays one finger wide, so the placement and the PHS and PHS_B ports do not move. Figures are from the extracted core (stress bench, `signoff sim scripts/crossings.toml stress --corner slow_cold_high` and `signoff sim signoff/lentil_sar.toml stress --corner fast_hot`). Node extremes come from an ngspice rerun of each run's deck with the waveforms kept.
+
+| Node | slow_cold_high before | slow_cold_high after | fast_hot before | fast_hot after |
+|---|---|---|---|---|
+| spl_p | 2.036 / -0.057 V | 2.006 / -0.057 V | 2.029 / -0.047 V | 2.008 / -0.044 V |
+| spl_q | 2.073 / -0.080 V | 2.047 / -0.053 V | 2.048 / -0.055 V | 2.030 / -0.033 V |
+| SPL | 2.036 / -0.044 V | 2.037 / -0.035 V | 2.030 / -0.027 V | 2.034 / -0.023 V |
+| SPL_B | 2.062 / -0.068 V | 2.042 / -0.051 V | 2.034 / -0.046 V | 2.021 / -0.038 V |
+| Worst pair of xsplj to xsplb | 2.073 V | 2.047 V | 2.048 V | 2.043 V (xsplj PMOS, spl_n at PD entry) |
+| max_thin_oxide_v | 2.0915 V | 2.1106 V | 2.0878 V | 2.0874 V |
+
+The worst pair of the whole bench is in the comparator at slow_cold_high (xcomp.x50 before and xcomp.x33 after) and in the DAC pull-up xmpu7 at fast_hot. The comparator extraction and the DAC schematic changed between the before and after runs. With the new sampler extraction placed in the slow_cold_high deck of the run before the change (earlier comparator and DAC), ngspice gives 2.0915 V and the same SPL chain figures within 7 mV, so the 2.1106 V comes from the comparator, not from the SPL chain. With the kept sizes `signoff run signoff/lentil_sar_sampler.toml` ended SIGNOFF PASS (sampler_ron_c 0.50, 1.03 and 0.39 ns at typical, slow_cold and fast_hot), and `signoff sim signoff/lentil_sar.toml dc_levels --corner typical --at level=127` converted 127.
+
+## cmp_en_b at the end of a conversion (open)
+
+cmp_en_b still dips to -0.089 V at fast_hot (6678.2 ns) and -0.080 V at slow_cold_high, which puts 2.069 V and 2.060 V across the xcmpenb PMOS and the middle PMOS of xckc. The dip happens at the CLK_A rise that ends a conversion. CLK_A starts pulling ckc_n down, and ckc_n couples into cmp_en_b through the 0.96 fF wire beside it, so the node is already 16 to 19 mV below VSS while the 0.42 um NMOS of xcmpenb still holds it. About 0.4 ns later CMP_EN_A falls from its buffer within about 80 ps. The NMOS turns off and the node floats during the edge, so its channel charge, the overlaps and the 0.45 fF CMP_EN_A wire take it the rest of the way.
+
+No size in lsar_phase fixes it, because the driver that should hold the node is the one being switched. The runs below were made at fast_hot on a copy of the extracted stress deck, with the devices resized in place.
+
+| Change | cmp_en_b minimum |
+|---|---|
+| as drawn | -0.089 V |
+| xcmpenb 1/2 um | -0.113 V |
+| xcmpenb PMOS 2 um | -0.097 V |
+| xcmpenb PMOS 0.42 um | -0.086 V |
+| xckc NMOS 1 um | -0.088 V |
+| xckc NMOS 1 um, xcmpenb NMOS 0.84 um | -0.099 V |
+| xckc PMOS 0.84 um | -0.088 V |
+| xckc PMOS 0.42 um, xcmpenb PMOS 0.42 um | -0.084 V |
+| CMP_EN_A through 20 kOhm (test only, not a design) | -0.054 V |
+
+A slower CMP_EN_A edge from the analog top, or wiring that keeps CMP_EN_A and ckc_n away from cmp_en_b, would address the cause. Neither is in lsar_phase or in the sizes of its gate table.
