@@ -45,9 +45,10 @@ Xgp1 rstb CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd
 Xgp2 rstb dly AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xgn1 rstb dly gs VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xgn2 gs CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* drives two reset gates, L 0.35 for leakage
+* Drives the two 1.2 um drain holders, L 0.35 for leakage. The NMOS sets how soon they
+* hold fp and fn at reset start, and at 0.42 um fp fell to -0.04 V as TOP dropped.
 Xgp3 rst rstb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xgn3 rst rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xgn3 rst rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * The clock edges otherwise couple 0.15 V past the rails on these two small nodes.
 Xgcb rstb VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xgc rst VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -65,11 +66,11 @@ Xreq lp ckb ln VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps
 * ss -40C and 1.98 V).
 Xrfp fp rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
 Xrfn fn rst AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* Pull-up at CKC fall against TOP steps through the input device, before rst follows.
-* With the drain holders at 1.2 um the total pull-up at reset start is that of the
-* earlier 1.2 um here with 0.6 um holders, so fp's rise is no faster. L 0.35 for leakage.
-Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* Fast pull-up at CKC fall against TOP steps through the input device. When the code
+* returns to 128 TOP falls up to 0.74 V as the reset starts, and with 0.6 um fp went to
+* -0.09 V at ss -40C and 1.98 V. L 0.35 for leakage.
+Xcfp fp CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Xcfn fn CKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * ISOLATION BUFFERS
 * Two inverters sit between the latch nodes and the set-reset latch. A NAND input tied

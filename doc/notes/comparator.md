@@ -100,8 +100,9 @@ Three attempts, each run at both cases:
 | 1c | only the lp and ln holders gated by rst and doubled | 2.105 V, ln | 2.089 V, fp |
 | 2 | a PMOS equaliser on CKC beside the NMOS one, 0.84 um and 1.68 um, with and without the wider drain holders | 2.12 to 2.21 V, lp and ln at CKC rise | 2.10 to 2.16 V |
 | 3 | equaliser widened from 0.84 um to 2 um, drain holders 0.6 to 1.2 um, CKC-gated pull-ups 1.2 to 0.6 um | 2.071 V, OUTN in a set-reset latch flip | 2.076 V, lnb at reset start |
+| 3b | as 3 with the CKC-gated pull-ups kept at 1.2 um | 2.071 V, OUTN | 2.082 V, lnb |
 
-Stronger pull-ups on the latch nodes made the overshoot worse, because they also speed up the low node that couples into the high one. The PMOS equaliser turns off at CKC rise with both latch nodes floating at AVDD, and its channel charge lifts both of them. Attempt 3 removes the cause. The 2 um equaliser joins lp and ln before the latch can regenerate, so both rise together and fp's late jump no longer finds one of them already at AVDD. The drain holders and the CKC-gated pull-ups swapped widths, so fp is held twice as firmly at evaluation start while the total pull-up at reset start is unchanged. The kept design is attempt 3. Variants of it with rst driven by the weaker PMOS read rst itself at 2.065 to 2.071 V at fast_hot and were not kept.
+Stronger pull-ups on the latch nodes made the overshoot worse, because they also speed up the low node that couples into the high one. The PMOS equaliser turns off at CKC rise with both latch nodes floating at AVDD, and its channel charge lifts both of them. Attempt 3 removes the cause. The 2 um equaliser joins lp and ln before the latch can regenerate, so both rise together and fp's late jump no longer finds one of them already at AVDD. The drain holders are doubled, so fp is held twice as firmly at evaluation start. The kept design is attempt 3 as finally carried to the layout below. Variants of it with rst driven by the weaker PMOS read rst itself at 2.065 to 2.071 V at fast_hot and were not kept.
 
 With attempt 3 the ten-seed comparator offset is -0.59 to 3.47 mV at fast_hot and -0.77 to 3.29 mV at slow_cold, against -0.62 to 3.51 mV and -0.99 to 3.29 mV before (`signoff sim signoff/lentil_sar.toml comparator --corner X`, schematic comparator).
 
@@ -112,10 +113,12 @@ Attempt 3 was then carried to the drawn comparator, whose extraction the convert
 | attempt 3 | under 2.068 V (bench 2.0887 V, the DAC) | 2.088 V, ckb at reset start (xdp1, xdp2) |
 | ckb driver doubled to 1.68/0.84, because the 2 um equaliser's channel lifted ckb | under 2.068 V | 2.090 V, lpb at reset start |
 | lpb and lnb buffer PMOS doubled to 1.68 um | under 2.068 V | 2.078 V, lpb at reset start |
+| with the present DAC and phase block | 2.066 V (bench 2.087 V, the DAC) | 2.1025 V, the bleed device xbfp (lnb 2.06 V against fp -0.05 V) at the reset after the last conversion |
+| rst driver NMOS doubled to 0.84 um and CKC-gated pull-ups back at 1.2 um | 2.065 V, OUTN against sn | 2.083 V, lpb |
 
-With the stronger ckb driver the equaliser turns on sooner, and the low latch node rises faster under its buffer. The channel that forms under the buffer NMOS and the bleed device then takes its charge from lpb, which the 0.84 um PMOS could not return in time. The final step is kept.
+With the stronger ckb driver the equaliser turns on sooner, and the low latch node rises faster under its buffer. The channel that forms under the buffer NMOS and the bleed device then takes its charge from lpb, which the 0.84 um PMOS could not return in time. Once the DAC and phase block changes were in, the reset after the last conversion at ss, -40 C and 1.98 V went over the limit. TOP fell from 0.97 V to 0.36 V in 1.2 ns as the code returned to 128, and it pulled fp to -0.05 V through the input device while only the 0.6 um CKC-gated pull-up held it, because the doubled drain holders had slowed the fall of rst behind its 0.42 um NMOS. The last step restores both, and it is kept (runs on copies of the stress decks of the committed design with the extracted devices resized, then drawn).
 
 What remains above 2.05 V in the comparator is two edges that the attempts did not remove.
 
 - OUTN reached 2.071 V at fast_hot in the schematic when the set-reset latch flips (on the extraction it stays under 2.068 V). OUTP rises in 0.2 ns, and xsn2 turns off under it and leaves its channel charge on OUTN, which then has no conducting device to AVDD until xsn4 pulls it down.
-- lpb and lnb reach 2.078 V at ss, -40 C and 1.98 V when the low latch node rises at reset start, for the reason above, now against the 1.68 um buffer PMOS.
+- lpb and lnb reach 2.083 V at ss, -40 C and 1.98 V when the low latch node rises at reset start, for the reason above, now against the 1.68 um buffer PMOS.
