@@ -234,3 +234,74 @@ ranges. Each case below was mended before the sampling core was drawn.
      - stress bench at every corner (2.09 V at fast_hot), and the crossing
        stress rerun in doc/runs/crossings_stress.log
 
+
+Review of the finished design
+-----------------------------
+
+A review of the finished design on commit a1e6593 found that the thin-oxide
+stress held its limit by 3 mV at a crossing of the supply and temperature
+ranges, that the power-down row at slow_cold read the keepers' charging current,
+that the model's agreement with the held samples had 0.3 dB of margin at
+slow_cold, and that the comparator was still a schematic. Each line below names
+the case, the run and the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Run
+     - Figure
+   * - 1a
+     - Worst terminal pair of a 1.8 V device at AVDD 1.98 V, aimed at 2.05 V
+       or less. The comparator's latch regenerated inside the reset (2.093 V
+       at fast_hot) and the TOP-side input device took channel charge from
+       fp at evaluation start (2.089 V at ss, -40 C, 1.98 V). Three recorded
+       attempts in the comparator notes, three in the DAC notes and one in
+       the sampler notes, with the equaliser at 2 um, the drain holders at
+       1.2 um, a tapered SPL chain and held DAC plates kept.
+     - stress bench at the three corners (CI run on a fresh clone of 551343e)
+       and at the four crossings (`signoff sim scripts/crossings.toml stress
+       -j 2` on 551343e, doc/runs/crossings_stress.log)
+     - 1.894, 1.810 and 2.087 V at the three corners (2.0932 V at fast_hot
+       before), at most 2.083 V at the crossings (2.0895 V before).
+       Extracted core and comparator. The 2.05 V aim is not met: the hold-edge dip of the DAC
+       plates sets XMPU7 at fast_hot, whose fix lies in the gate line of the
+       sampling core, and cmp_en_b in the phase block stays at -0.089 V
+   * - 1b
+     - The power-down row at slow_cold read 224 nA, the keepers lifting TOP
+       and REFN to VREF 1 to 3 us after PD.
+     - powerdown bench at the three corners, now read 20 to 30 us after PD
+       with the early window printed beside it (CI run on a fresh clone of 551343e)
+     - 0.43, 0.29 and 3.2 nA at typical, slow_cold and fast_hot (224 nA at
+       slow_cold before). Extracted core and comparator
+   * - 1c
+     - The model left out each bottom plate's own load (ballast MIM, wire and
+       junctions) behind its segment. The plates' lags are now read from the
+       sweep's ramp and enter tau(VIN) as one more term.
+     - sampler bench at the three corners (CI run on a fresh clone of 551343e)
+     - model_thd_agreement 2.09, 0.78 and 4.13 dB (2.13, 2.68 and 2.52 dB
+       before). fast_hot is now missed and listed in signoff/pending: the
+       plate junctions cancel the model's HD2 there, and the held record's
+       HD2 has a source not yet in the model
+   * - 1d
+     - The crossing benches and the offset seeds had not run since the
+       upper-plate ballast and the bit 5 change.
+     - the benches of `make crossings`, run one by one on 551343e
+       (doc/runs/crossings.log, doc/runs/crossings_stress.log). `make
+       offset-seeds` was not rerun (270 conversions, over two hours here)
+     - every crossing row met: 0 LSB at levels 3, 127 and 252 and after
+       wake, offset -0.004 to 0.55 mV without mismatch, reset gate spread at
+       most 0.194 kohm, Ron x C at most 1.57 ns, stress at most 2.083 V
+   * - C
+     - The comparator drawn (layout/lsar_comp.py), with its own analog
+       configuration and a planted LVS fault, and simulated from its
+       extraction in every converter bench.
+     - `signoff run signoff/lentil_sar_comp.toml` and the comparator bench
+       on the extraction (CI run on a fresh clone of 551343e)
+     - SIGNOFF PASS, DRC clean in both decks, LVS match, the planted fault
+       caught by LVS. Decision time at 1 mV 22.26, 34.58 and 16.54 ns
+       extracted (16.47, 26.61 and 12.16 ns on the schematic). Ten-seed
+       offset -1.35 to 3.23, -1.12 to 3.33 and -1.48 to 3.23 mV extracted
+       (-0.79 to 3.24, -0.84 to 3.24 and -0.69 to 3.37 mV on the schematic)

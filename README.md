@@ -15,7 +15,7 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
  VREF ─────────────────────────► lsar_dac: 257 Cu array, drivers ── TOP ──┐
                                  replica plate ───────────────────── REFN ┤
                                  lsar_reset: TOP, REFN to VCM ◄── lsar_vcm ▼
-                                                          lsar_comp (TOP, REFN) ─► CMP
+                                                   lsar_comp (drawn; TOP, REFN) ─► CMP
  CLK PD START ─► sky130_fd_sc_hd buffers ◄──► lsar_ctrl (SystemVerilog) ─► DATA[7:0] READY
 ```
 
@@ -27,7 +27,7 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 | lsar_dac | analog/lsar_dac.spice | MIM array, tri-state drivers, replica plate |
 | lsar_reset | analog/lsar_reset.spice | top-plate reset gates on a doubled gate, idle keepers |
 | lsar_vcm | analog/lsar_vcm.spice | 15 pF and 5 pF reservoir with split and join switches |
-| lsar_comp | analog/lsar_comp.spice | StrongARM latch with a set-reset latch |
+| lsar_comp | analog/lsar_comp.spice, layout/lsar_comp.py | StrongARM latch with a set-reset latch; drawn, and simulated from its extraction |
 | lsar_analog | analog/lsar_analog.spice | analog top with the standard-cell buffers on DVDD |
 | lsar_ctrl | rtl/lsar_ctrl.sv | conversion sequence, power-down and wake |
 
@@ -48,34 +48,37 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the sampler bench, the model bench and the Ron x C bench. The DAC, reset gates, reservoir and comparator are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit fd519e4 with an empty HOME (signoff/lentil_sar.toml and signoff/lentil_sar_sampler.toml both ended SIGNOFF PASS, make test 180 passed, exit 0, 1827 s on 8 cores, shared for its first 10 minutes with one run of `make linearity`).
+The sampling core lsar_sampler and the comparator lsar_comp are simulated from their capacitance-only extractions in every bench that holds them: the converter benches, the comparator bench, the sampler bench, the model bench and the Ron x C bench. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit 551343e with an empty HOME: signoff/lentil_sar.toml ended SIGNOFF OPEN with only its listed row open, signoff/lentil_sar_comp.toml and signoff/lentil_sar_sampler.toml ended SIGNOFF PASS, make test 195 passed, exit 0, 2101 s on 8 cores, shared for most of its time with the crossing benches below. The margin is the distance to the limit at the worst corner.
 
-| Row | Limit | typical | slow_cold | fast_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
-| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.01 dBc | -70.45 dBc | -92.17 dBc | extracted core, schematic DAC | met |
-| model_thd_agreement (model against the held samples) | 3 dB | 2.13 dB | 2.68 dB | 2.52 dB | model and extracted core | met |
-| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.75 dB | 48.69 dB | 48.43 dB | model, parameters from the extracted core and schematic blocks | met |
-| model_sndr_stretch | 48 dB | 48.75 dB | 48.69 dB | 48.43 dB | model | met (stretch) |
-| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.90 V | 1.78 V | 2.09 V | extracted core, schematic blocks | met, 6.8 mV of margin at fast_hot |
-| comparator_offset (ten seeds) | +-6 mV | -0.85 to 3.26 mV | -0.99 to 3.29 mV | -0.62 to 3.51 mV | schematic | met |
-| analog_power (AVDD plus VREF) | 10 uW | 6.07 uW | | | extracted core, schematic blocks | met at typical |
-| powerdown_current (AVDD plus VREF, 1 to 3 us after PD) | 0.5 uA | 2.7 nA | 224 nA | 5.7 nA | extracted core, schematic blocks | met (1) |
-| powerdown_current_stretch | 20 nA, typical | 2.7 nA | | | extracted core, schematic blocks | met (stretch) |
-| wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core, schematic blocks | met |
-| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | | RTL, 7792 checks in each simulator | met, no corner |
-| flow_routed | 0 | 0 | | | stock OpenROAD flow, sky130hd | met, no corner |
-| flow_slack_slow, flow_slack_fast (worst setup or hold, 5% derate) | 0 ns | 0.228 ns (slow), 0.159 ns (fast) | | | the flow's final layout, timed one corner at a time | met, no corner |
-| reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.089 kohm | 0.146 kohm | 0.074 kohm | schematic | met |
-| sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.50 ns | 1.03 ns | 0.39 ns | extracted | met |
+| Row | Limit | typical | slow_cold | fast_hot | Source | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and comparator, schematic blocks | 1.5 LSB | met |
+| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.13 dBc | -70.51 dBc | -92.33 dBc | extracted core, schematic DAC | 10.5 dB | met |
+| model_thd_agreement (model against the held samples) | 3 dB | 2.09 dB | 0.78 dB | 4.13 dB | model and extracted core | -1.13 dB | open at fast_hot (1) |
+| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.78 dB | 48.90 dB | 48.61 dB | model, parameters from the extracted cells and schematic blocks | 3.61 dB | met |
+| model_sndr_stretch | 48 dB | 48.78 dB | 48.90 dB | 48.61 dB | model | 0.61 dB | met (stretch) |
+| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.894 V | 1.810 V | 2.087 V | extracted core and comparator, schematic blocks | 13 mV | met (2) |
+| comparator_offset (ten seeds) | +-6 mV | -1.35 to 3.23 mV | -1.12 to 3.33 mV | -1.48 to 3.23 mV | extracted comparator | 2.67 mV | met |
+| analog_power (AVDD plus VREF) | 10 uW | 6.66 uW | | | extracted core and comparator, schematic blocks | 3.34 uW | met at typical |
+| powerdown_current (AVDD plus VREF, 20 to 30 us after PD) | 0.5 uA | 0.43 nA | 0.29 nA | 3.2 nA | extracted core and comparator, schematic blocks | 497 nA | met |
+| powerdown_current_stretch | 20 nA, typical | 0.43 nA | | | same | 19.6 nA | met (stretch) |
+| wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and comparator, schematic blocks | 1 LSB | met |
+| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | | RTL, 7792 checks in each simulator | | met, no corner |
+| flow_routed | 0 | 0 | | | stock OpenROAD flow, sky130hd | | met, no corner |
+| flow_slack_slow, flow_slack_fast (worst setup or hold, 5% derate) | 0 ns | 0.228 ns (slow), 0.159 ns (fast) | | | the flow's final layout, timed one corner at a time | 0.159 ns | met, no corner |
+| reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.089 kohm | 0.146 kohm | 0.074 kohm | schematic | 1.15 kohm | met |
+| sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.50 ns | 1.03 ns | 0.39 ns | extracted core | 0.97 ns | met |
+| comp_decision_time (signoff/lentil_sar_comp.toml, 1 mV at 0.74 V) | 50 ns | 22.26 ns | 34.58 ns | 16.54 ns | extracted comparator | 15.4 ns | met |
 
-(1) At slow_cold the figure is the keepers still lifting TOP and REFN to VREF inside the bench's window, not leakage. A scratch run of the same deck at slow_cold, extended to 40 us and averaged from 35 to 40 us, gave 0.21 nA (a run made before the last two DAC changes).
+(1) Listed in signoff/pending. The segment term of tau(VIN) now carries each bottom plate's own load (ballast, wire and junctions), read from the sweep's ramp. That took the gap from 2.13, 2.68 and 2.52 dB (CI run on a1e6593) to 2.09, 0.78 and 4.13 dB. At fast_hot the plate junctions shrink as VIN rises, which cancels the model's HD2 (-109.0 dBc against -94.6 dBc in the held record), so the held record's HD2 there has a source that the model does not yet hold. The earlier 2.52 dB rested on the missing plate load standing in for it. See the model notes.
 
-The model's comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.59, 0.60 and 0.67 mV rms at TOP at the three corners. The model's error budget at each corner is in doc/datasheet.md.
+(2) The aim of 2.05 V or less is not met. At fast_hot the MSB pull-up xmpu7 reads 2.087 V from the dip of the floating plates at the hold edge, and cmp_en_b in the phase block puts 2.069 V on its devices. The attempts and the remaining causes are in the comparator, DAC and sampler notes and in doc/design_review.rst.
 
-The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale.
+The model's comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.51, 0.46 and 0.60 mV rms at TOP at the three corners. The model's error budget at each corner is in doc/datasheet.md.
 
-The analog configuration `signoff run signoff/lentil_sar_sampler.toml` judges the drawn core alone: zero DRC errors in Magic's and KLayout's decks, an LVS match, the capacitance-only extraction and the row sampler_ron_c. It ended SIGNOFF PASS in the same CI run.
+The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale. The power-down bench converts full scale once, asserts PD at 7 us and reads the current 20 to 30 us after it, once the keepers have brought TOP and REFN to VREF. In the window 1 to 3 us after PD it prints 3.3, 224.9 and 6.3 nA, the keepers' charging current at slow_cold.
+
+The analog configurations judge each drawn cell alone: zero DRC errors in Magic's and KLayout's decks, an LVS match, the capacitance-only extraction and the cell's own row. signoff/lentil_sar_sampler.toml has sampler_ron_c and signoff/lentil_sar_comp.toml has comp_decision_time. Both ended SIGNOFF PASS in the same CI run.
 
 Planted faults, each a patch in tests/faults/ that the sign-off applies to a copy, all caught in the same CI run:
 
@@ -85,25 +88,27 @@ Planted faults, each a patch in tests/faults/ that the sign-off applies to a cop
 | reset_charger_pulldown_thin | the reset doubler's charger pull-down drawn as nfet_01v8 | thin_oxide_stress |
 | dac_bit6_short | the bit 6 block of the array drawn with 32 units | model_sndr (the model bench's simulated bit weights) |
 | logic_split_idle | the reservoir left joined in idle | logic_icarus |
-| layout_boot_tap_avdd (analog configuration) | the BOOT well tap dropped to the AVDD track | LVS |
+| layout_boot_tap_avdd (sampler configuration) | the BOOT well tap dropped to the AVDD track | LVS |
+| layout_comp_tail_via_open (comparator configuration) | the vias under the bleed devices' tail drops left out | LVS |
 
 Other figures of the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | DAC gain k at TOP (sampler bench) | 0.964 | 0.970 | 0.956 |
-| TOP range during conversions and power-down (stress bench) | 0.43 to 1.51 V | 0.42 to 1.49 V | 0.42 to 1.52 V |
+| TOP range during conversions and power-down (stress bench) | 0.43 to 1.50 V | 0.35 to 1.49 V | 0.42 to 1.50 V |
+| Signed model gap and HD2 (sampler bench, model against held) | -2.09 dB, -87.7 against -84.6 dBc | -0.78 dB, -71.5 against -70.7 dBc | -4.13 dB, -109.0 against -94.6 dBc |
 
 Runs outside CI, each recorded with what generated it:
 
 - `make linearity` on commit fd519e4 (doc/runs/linearity.log, doc/linearity_worst_seed.png, doc/spectrum_long.png): the model at fast_hot with its parameters simulated there. Over 200 capacitor seeds the largest INL is 0.52 LSB and the largest DNL 0.91 LSB, with no missing code. A 65536-point spectrum gives 48.5 dB SNDR and 64.3 dB SFDR.
-- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. It ran on commit af277b8 (doc/runs/crossings.log): every row was met. Its stress bench was rerun with the present DAC (doc/runs/crossings_stress.log): at most 2.094 V. The other crossing benches have not been rerun since the upper-plate ballast and the bit 5 pull-down change. signoff sim prints "on the schematic" in these logs, but lsar_sampler is the extraction.
-- `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added. All 270 codes were exact (doc/runs/offset_seeds.log).
-- The plots in doc/ come from `make plots`, run with HELD_RUN, MODEL_RUN and CONVERSION_RUN pointing at the run folders of the CI run above (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and from the GDS.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. Its benches were run one by one on commit 551343e with the drawn comparator (doc/runs/crossings_stress.log and doc/runs/crossings.log), and every row was met: stress at most 2.083 V (ss, -40 C, 1.98 V, the comparator's lpb buffer; 2.076 V at ff, 105 C, 1.98 V with passives high), 0 LSB for levels 3, 127 and 252 and for the wake, comparator offset -0.004 to 0.55 mV without mismatch, reset gate spread at most 0.194 kohm and Ron x C at most 1.57 ns. signoff sim prints "on the schematic" in these logs, but lsar_sampler and lsar_comp are the extractions.
+- `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added and before the comparator was drawn. All 270 codes were exact (doc/runs/offset_seeds.log). It has not been rerun on the present design: at about four minutes a conversion on this machine it takes over two hours.
+- The plots in doc/ come from `make plots`, run with HELD_RUN, MODEL_RUN and CONVERSION_RUN pointing at the run folders of the CI run on 551343e (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and from the GDS.
 
 ## Sign-off
 
-The project is judged by the machine's `signoff` command, which this project needs and does not contain. `signoff run signoff/lentil_sar.toml` runs every bench at the three corners of the specification and holds each figure to its limit, and `signoff run signoff/lentil_sar_sampler.toml` judges the drawn sampling core (DRC, LVS, extraction and its own row). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed, with its reason, in signoff/pending.
+The project is judged by the machine's `signoff` command, which this project needs and does not contain. `signoff run signoff/lentil_sar.toml` runs every bench at the three corners of the specification and holds each figure to its limit, and `signoff run signoff/lentil_sar_sampler.toml` and `signoff run signoff/lentil_sar_comp.toml` judge the drawn sampling core and the drawn comparator (DRC in Magic and KLayout, LVS, extraction and a row of each cell's own). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed, with its reason, in signoff/pending.
 
 ## Use
 
@@ -119,7 +124,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make signoff` | the whole sign-off of signoff/lentil_sar.toml |
-| `make gds` | the drawn core, build/gds/lsar_sampler.gds |
+| `make gds` | the drawn cells, build/gds/lsar_sampler.gds and build/gds/lsar_comp.gds |
 | `make flow` | the control logic through the stock OpenROAD flow on sky130hd, in build/flow |
 | `make plots` | the datasheet's plots in doc/, from bench runs kept in build/plots (the sampler bench at slow_cold, the model at fast_hot, one conversion at typical) and from the GDS |
 | `make linearity` | the model's long records at fast_hot (ramp INL and DNL over 200 capacitor seeds, a 65536-point spectrum), recorded in doc/runs/linearity.log with two plots in doc/ |
@@ -127,4 +132,4 @@ Other targets:
 | `make crossings` | each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log |
 | `make gmid` | the gm/ID tables in gmid/, from the kit's models |
 
-The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the two drawn cells in doc/layout.png.
+The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, comparator layout, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the two drawn cells in doc/layout.png.

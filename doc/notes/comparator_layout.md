@@ -44,20 +44,20 @@ The clock nets CKC, ckb, dly, rst and rstb are confined to the main row and to t
 
 ## Extraction against the schematic
 
-All figures are from `signoff sim` with ngspice 45 at the named corner, and the converter's benches ran with the other blocks' schematics as committed in 50c746c. The extraction is Magic's capacitance-only netlist of build/gds/lsar_comp.gds, with 127.6 fF of wiring.
+The figures below are for the comparator as it now stands, with the wider equaliser, drain holders, rst and ckb drivers and buffer PMOS that the stress work added (see the comparator notes). The extraction is Magic's capacitance-only netlist of build/gds/lsar_comp.gds, with 128 fF of wiring. The extracted figures come from the CI run on a fresh clone of 551343e, and the schematic figures from `signoff sim` runs on the same commit.
 
 | Figure | Run | Schematic | Extracted layout |
 |---|---|---|---|
-| decision time at 1 mV, 0.74 V, typical | `signoff sim signoff/lentil_sar_comp.toml comp_decision --corner typical` (and `--schematic`) | 15.82 ns | 21.63 ns |
-| decision time, slow_cold | same, `--corner slow_cold` | 25.80 ns | 33.80 ns |
-| decision time, fast_hot | same, `--corner fast_hot` | 11.88 ns | 16.26 ns |
-| comparator_offset, ten seeds, typical | `signoff sim signoff/lentil_sar.toml comparator --corner typical`, and the same on a copy of the configuration without the comparator's [[cell]] entry | -0.85 to 3.26 mV | -1.29 to 1.54 mV |
-| thin_oxide_stress, fast_hot | `signoff sim signoff/lentil_sar.toml stress --corner fast_hot` | | 2.0887 V (the DAC's xmpu7, the comparator's worst 2.081 V) |
-| dc_levels at level 127, typical | `signoff sim signoff/lentil_sar.toml dc_levels --corner typical --at level=127` | | code 127, 0 LSB |
+| decision time at 1 mV, 0.74 V (typical, slow_cold, fast_hot) | `signoff sim signoff/lentil_sar_comp.toml comp_decision --schematic -j 3`, and the CI run | 16.47, 26.61, 12.16 ns | 22.26, 34.58, 16.54 ns |
+| comparator_offset, ten seeds, typical | `signoff sim signoff/lentil_sar.toml comparator -j 3` on a copy of the configuration without the comparator's [[cell]] entry, and the CI run | -0.79 to 3.24 mV | -1.35 to 3.23 mV |
+| comparator_offset, ten seeds, slow_cold | same | -0.84 to 3.24 mV | -1.12 to 3.33 mV |
+| comparator_offset, ten seeds, fast_hot | same | -0.69 to 3.37 mV | -1.48 to 3.23 mV |
+| comparator_offset at the four crossings, no mismatch | `signoff sim scripts/crossings.toml comparator -j 3` on 551343e | not run | -0.004 to 0.55 mV |
+| thin_oxide_stress | the CI run, and the crossing stress runs | | 1.894, 1.810, 2.087 V, crossings at most 2.083 V |
 
-The comp_decision row (at most 50 ns) is met at every corner on the extraction in `signoff run signoff/lentil_sar_comp.toml`, which ended SIGNOFF PASS. Of the converter's benches only the runs in the table were made with the extracted comparator. The other benches and corners of signoff/lentil_sar.toml, the offset seeds and the crossings have not been rerun since. The offset seeds of the two comparator runs cannot be compared one by one. The extraction splits each input device into four fingers, and each finger draws its own mismatch. A scratch bisection of the comparator alone at typical, without mismatch and not kept in the project, gave a systematic offset of -0.52 mV on the extraction against 0.00 mV on the schematic. It shows as well in the two signs' decision times on the extraction (21.63 ns and 20.62 ns at typical).
+The offset seeds of the two netlists cannot be compared one by one. The extraction splits each input device into four fingers, and each finger draws its own mismatch. With the first cut of the comparator, a scratch bisection of the comparator alone at typical, without mismatch and not kept in the project, gave a systematic offset of -0.52 mV on the extraction against 0.00 mV on the schematic.
 
-The extraction decides about a third slower than the schematic. In a scratch copy of the typical run, the extracted netlist with its wiring capacitors removed decided in 14.98 ns. Shrinking the dummies' junctions to those of one finger changed the time by 0.02 ns (tried on the first track order). The slowdown is the wiring, spread over the latch nodes (7.8 fF on lp, 8.6 fF on ln), the tail (11 fF), fp and fn (7 fF each) and the clock chain.
+The extraction decides about a third slower than the schematic. In a scratch copy of the typical run of the first cut, the extracted netlist with its wiring capacitors removed decided in 14.98 ns against 21.63 ns with them. The slowdown is the wiring, spread over the latch nodes (7.8 fF on lp, 8.6 fF on ln), the tail (11 fF), fp and fn (7 fF each) and the clock chain.
 
 ## Design failures
 

@@ -30,7 +30,15 @@ The sampler bench prints sampler.model_gap_db. It runs the same tracking sweep, 
 
 **Ron alone does not explain the quieter corners.** With τ taken from the segments' Ron·C alone, the model's THD of the sampler bench's record is 5.8, 3.3 and 7.3 dB below the extracted core's at typical, slow_cold and fast_hot (a scratch computation from the Ron values that `signoff sim signoff/lentil_sar.toml sampler -j 3` printed in a run made while the model was written, before the CI run). The 1 kΩ bench source drives the array, C3's bottom plate through the CMOS pair and the junctions of the switches while tracking, about 3.4 pF in all, and the top-plate reset gate carries the array's current into VCM. The ramp in each sweep frame measures both as lags. With them in τ(VIN) the same runs give gaps of 2.1, 2.7 and 2.5 dB (the limit is 3 dB).
 
-**Each plate's own load.** The model still read quieter than the transistors at every corner, by 2.13, 2.68 and 2.52 dB in the CI run on commit a1e6593. The segment term used Ron_i·C_i with C_i the plate's array share alone. Each upper plate also carries a ballast MIM of about 135 fF, the smaller ones about 35 fF, and every plate its wire and the junctions of its switches and drivers, so a plate lags VIN by Ron_i·(C_i + C_b,i). Both Ron_i and the junctions change with VIN, so the missing term is nonlinear. The load holds none of the sampled charge but slows the plate, and the held charge on TOP is Σ C_i·(V_top − V(bot_i)), so each plate's lag counts by its array share C_i/C_tot. The plates' lags are now read from the same ramp as the other two terms (tracking.plate_lags), and the segment term is Σ (C_i/C_tot)·lag_i. The sampler bench prints each plate's lag, the old and new segment terms, the signed gap and the HD2 of both records. The gaps after the change are in the README's results table.
+**Each plate's own load.** The model still read quieter than the transistors at every corner, by 2.13, 2.68 and 2.52 dB in the CI run on commit a1e6593. The segment term used Ron_i·C_i with C_i the plate's array share alone. Each upper plate also carries a ballast MIM of about 135 fF, the smaller ones about 35 fF, and every plate its wire and the junctions of its switches and drivers, so a plate lags VIN by Ron_i·(C_i + C_b,i). Both Ron_i and the junctions change with VIN, so the missing term is nonlinear. The load holds none of the sampled charge but slows the plate, and the held charge on TOP is Σ C_i·(V_top − V(bot_i)), so each plate's lag counts by its array share C_i/C_tot. The plates' lags are now read from the same ramp as the other two terms (tracking.plate_lags), and the segment term is Σ (C_i/C_tot)·lag_i. The sampler bench prints each plate's lag, the old and new segment terms, the signed gap and the HD2 of both records. In the CI run on commit 551343e the gaps are 2.09, 0.78 and 4.13 dB at typical, slow_cold and fast_hot (the model quieter at every corner), against 2.13, 2.68 and 2.52 dB in the CI run on a1e6593.
+
+| Corner | Gap before | Gap after | HD2, held record | HD2, model after |
+|---|---|---|---|---|
+| typical | 2.13 dB | 2.09 dB | -84.6 dBc | -87.7 dBc |
+| slow_cold | 2.68 dB | 0.78 dB | -70.7 dBc | -71.5 dBc |
+| fast_hot | 2.52 dB | 4.13 dB | -94.6 dBc | -109.0 dBc |
+
+At fast_hot the row is now missed and listed as open. The plates' junctions shrink as VIN rises, so each plate's load falls from about 181 fF at 0 V to about 147 fF at 0.2 V on BOT7, and the plate term falls at the top of the range (0.44 ns at 0.6 V, 0.33 ns at 1.2 V). That bends tau(VIN) back down and cancels the rising source and reset-gate terms, which removes the model's HD2. The same record computed with the segments' Ron·C alone gives a 2.54 dB gap and -96.3 dBc HD2, so the earlier agreement rested on the missing plate load standing in for some other source of HD2 in the transistors (a scratch computation on the sampler bench's held.csv and sweep.csv from a fast_hot run of the present design). That source is not named yet. Candidates are a charge on TOP that depends on the code, such as the voltage dependence of the comparator's input capacitance and of the reset gate's junction while TOP moves in the conversion, which the bench's per-sample gain does not take out.
 
 **A bench file named after the package.** The bench script was first benches/model.py. The benches folder comes first on the path, so `import model` found the script and the sampler bench failed to import. The script is benches/model_sndr.py.
 
