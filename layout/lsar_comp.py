@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 import devices as d
-from phase import INPUT_AT, LENGTH, PAD, WIRE, Row, nand2, strips
+from phase import INPUT_AT, LENGTH, PAD, WIRE, Row, nand2, split, strips
 
 # DEVICES
 # Every device of analog/lsar_comp.spice by its instance name: w and l in um, and the gate net.
@@ -154,12 +154,12 @@ class CompRow(Row):
     """The phase row's gates on this row's heights; only nets with a MIM get a riser."""
 
     def nmos(self, x, w, l=0.35):
-        fingers = max(1, round(w / FINGER + 0.499))
-        return d.mos(self.cell, "nfet_01v8", d.snap(w / fingers), l, fingers, x, N_TOP - d.snap(w / fingers), gate_side="top")
+        finger, fingers = split(w)
+        return d.mos(self.cell, "nfet_01v8", finger, l, fingers, x, N_TOP - finger, gate_side="top")
 
     def pmos(self, x, w, l=0.35):
-        fingers = max(1, round(w / FINGER + 0.499))
-        return d.mos(self.cell, "pfet_01v8", d.snap(w / fingers), l, fingers, x, P_BOTTOM, well=False, gate_side="bottom")
+        finger, fingers = split(w)
+        return d.mos(self.cell, "pfet_01v8", finger, l, fingers, x, P_BOTTOM, well=False, gate_side="bottom")
 
     def to_rail(self, strip):
         if strip[1] > TRACK_BOTTOM:
