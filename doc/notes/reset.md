@@ -17,3 +17,7 @@ A bootstrapped node held high for an unlimited power-down leaks away, and with P
 ## Base drive
 
 The doubler's base RBASE was first a plain inverter from PHT_B with a slow PMOS, so that the cut device ties the charger's gate to RBOOT before RBOOT rises. At fast_hot RBASE then went to -0.26 V at tracking start, when RG took its charge from RBOOT while RBASE was barely driven, and to 2.16 V at the hold edge, when PHT_B's edge coupled through the thick gates into RBOOT. The stress bench read 2.24 V across the base inverter. RBASE is now PHT AND RG, from a NAND whose RG input is a thick device at the output end of the stack, and a stiffer inverter (4/0.35 and 2/0.15). RBASE stays on VSS until RG is up and falls with PHT at the hold edge, so RBOOT drops before XRGDN pulls RG down. The thick gates load PHT and PHT_B far less than the lvt reset gates did, and their drivers' Miller bumps grew to 2.06 V and 2.10 V. A 34 fF MIM on each restores the load the drivers were sized for, and a 20 fF MIM on the NAND output keeps PHT's edges off it. The new devices now see at most 2.04 V at fast_hot, and RG falls below VCM 1.5 ns before PHS falls.
+
+## Power-down bench window
+
+The power-down bench read 224 nA at slow_cold in its window 1 to 3 us after PD, against 2.7 nA at typical. The current was almost all from VREF, and TOP averaged 1.14 V in that window. The keepers were still lifting TOP and REFN from the last code to VREF, which takes about 3 us at ss, -40 C. In a scratch run of the same deck extended to 60 us, TOP and REFN were at 1.2 V from 10 us on, and the current fell below 0.5 nA. The bench now runs to 37 us and reads the row 20 to 30 us after PD, after the same full-scale conversion at every corner, and prints the early window beside it (0.29 nA settled and 224.9 nA early at slow_cold in the CI run on 551343e).
