@@ -48,14 +48,14 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-The sampling core lsar_sampler and the comparator lsar_comp are simulated from their capacitance-only extractions in every bench that holds them: the converter benches, the comparator bench, the sampler bench, the model bench and the Ron x C bench. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit 551343e with an empty HOME: signoff/lentil_sar.toml ended SIGNOFF OPEN with only its listed row open, signoff/lentil_sar_comp.toml and signoff/lentil_sar_sampler.toml ended SIGNOFF PASS, make test 195 passed, exit 0, 2101 s on 8 cores, shared for most of its time with the crossing benches below. The margin is the distance to the limit at the worst corner.
+The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the comparator bench, the sampler bench, the model bench and the Ron x C bench. The comparator lsar_comp is simulated from its extraction in the converter benches (dc_levels, stress, power, powerdown, wake) and the comparator bench. The sampler and model benches are given the core's extraction alone and include the comparator's schematic, so the model's comparator offset and noise come from the schematic. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit 551343e with an empty HOME: signoff/lentil_sar.toml ended SIGNOFF OPEN with only its listed row open, signoff/lentil_sar_comp.toml and signoff/lentil_sar_sampler.toml ended SIGNOFF PASS, make test 195 passed, exit 0, 2101 s on 8 cores, shared for most of its time with the crossing benches below. The margin is the distance to the limit at the worst corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and comparator, schematic blocks | 1.5 LSB | met |
 | sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.13 dBc | -70.51 dBc | -92.33 dBc | extracted core, schematic DAC | 10.5 dB | met |
 | model_thd_agreement (model against the held samples) | 3 dB | 2.09 dB | 0.78 dB | 4.13 dB | model and extracted core | -1.13 dB | open at fast_hot (1) |
-| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.78 dB | 48.90 dB | 48.61 dB | model, parameters from the extracted cells and schematic blocks | 3.61 dB | met |
+| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.78 dB | 48.90 dB | 48.61 dB | model, parameters from the extracted core and schematic blocks and comparator | 3.61 dB | met |
 | model_sndr_stretch | 48 dB | 48.78 dB | 48.90 dB | 48.61 dB | model | 0.61 dB | met (stretch) |
 | thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.894 V | 1.810 V | 2.087 V | extracted core and comparator, schematic blocks | 13 mV | met (2) |
 | comparator_offset (ten seeds) | +-6 mV | -1.35 to 3.23 mV | -1.12 to 3.33 mV | -1.48 to 3.23 mV | extracted comparator | 2.67 mV | met |

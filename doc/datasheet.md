@@ -2,7 +2,7 @@
 
 lentil-sar is an 8-bit, 200 kS/s charge-redistribution SAR ADC macro for SKY130. It converts a single-ended 0 to 1.2 V input against a 1.2 V reference, draws no static current in its analog path, and wakes from power-down within a microsecond. The input is sampled on the bottom plates of a binary MIM array through a segmented gate-bootstrapped switch, whose thick-oxide NMOS segments each have a clock-driven pfet_01v8 beside them for the high inputs. A StrongARM latch compares the top plate TOP with a matched replica plate REFN, and both are reset from a switched-capacitor common-mode reservoir.
 
-The sampling core (bootstrapped switch, boost capacitor, pfet_01v8 segments and phase generator) is drawn, checked and simulated from its capacitance-only extraction. The comparator is drawn and simulated from its extraction as well. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. The control logic is SystemVerilog, cosimulated in every converter bench and taken through the stock OpenROAD flow on sky130hd.
+The sampling core (bootstrapped switch, boost capacitor, pfet_01v8 segments and phase generator) is drawn, checked and simulated from its capacitance-only extraction. The comparator is drawn and simulated from its extraction in the converter benches and the comparator bench. The sampler and model benches use its schematic. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. The control logic is SystemVerilog, cosimulated in every converter bench and taken through the stock OpenROAD flow on sky130hd.
 
 ## Operation
 
@@ -39,7 +39,7 @@ The plot shows one conversion of level 127 at typical from the dc_levels bench o
 
 ## Characteristics
 
-Unless a line says otherwise, every figure comes from `signoff run signoff/lentil_sar.toml`, `signoff run signoff/lentil_sar_comp.toml` and `signoff run signoff/lentil_sar_sampler.toml` in one CI run (`bash .ci/run` on a fresh clone of commit 551343e with an empty HOME), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The Source column says what was simulated: "extracted" is the drawn core and comparator from their extractions with the other blocks as schematics, "schematic" is schematics only, "model" is the numerical model with its parameters from simulations of the extracted core and the schematic blocks at that corner.
+Unless a line says otherwise, every figure comes from `signoff run signoff/lentil_sar.toml`, `signoff run signoff/lentil_sar_comp.toml` and `signoff run signoff/lentil_sar_sampler.toml` in one CI run (`bash .ci/run` on a fresh clone of commit 551343e with an empty HOME), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The Source column says what was simulated: "extracted" is the drawn core and comparator from their extractions with the other blocks as schematics, "schematic" is schematics only, "model" is the numerical model with its parameters from simulations of the extracted core and the schematic blocks, the comparator included, at that corner.
 
 | Parameter | Condition | typical | slow_cold | fast_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The drawn core is 147 x 72 um and the comparator 48.7 x 26.9 um, both written by
 
 ## What was run
 
-- Every row above at the three corners in the CI run on commit 551343e: the converter benches, the comparator bench, the sampler bench and the model bench with the extracted core and comparator, the logic bench, the flow, DRC, LVS and extraction of both drawn cells in both of the kit's decks, and the six planted faults.
+- Every row above at the three corners in the CI run on commit 551343e: the converter benches and the comparator bench with the extracted core and comparator, the sampler bench and the model bench with the extracted core and the schematic comparator, the logic bench, the flow, DRC, LVS and extraction of both drawn cells in both of the kit's decks, and the six planted faults.
 - `make linearity` at fast_hot on commit fd519e4, and again once its plot titles named the corner, with the same figures (doc/runs/linearity.log). It has not been rerun since the model's plate term was added.
 - The crossing benches on commit 551343e (doc/runs/crossings_stress.log, doc/runs/crossings.log): stress at most 2.083 V, and every other crossing row met.
 - `make offset-seeds` on commit af277b8 (doc/runs/offset_seeds.log): 270 conversions, every code exact. Not rerun on the drawn comparator.
