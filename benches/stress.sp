@@ -1,17 +1,21 @@
-stress: conversions at 0 V and 1.2 V with power-down entry and exit
+stress: conversions at 0 V, 1.2 V, 127.5 and 63.5 LSB with power-down entry and exit
 .include $ROOT/analog/lsar_analog.spice
 
 .include $ROOT/benches/converter.inc
 
 * INPUT
-* VIN jumps from 0 V to full scale while the first conversion holds its
-* sample (taken at about 3.35 us), so the second sample starts from the
-* opposite end of the range.
-vvin vin_src 0 pwl(0 0 4u 0 4.1u {vref})
+* Each conversion samples at about 3.35 us plus 5 us per conversion, and VIN
+* moves to the next level while the previous sample is held. The first two
+* samples start from opposite ends of the range. The last two end at codes
+* 127 and 63, so the return to 128 raises bit 7 while bits 6 to 0 fall, and
+* the one before it raises bit 6 while bits 5 to 0 fall.
+.param mid_high={127.5 * vref / 256}
+.param mid_low={63.5 * vref / 256}
+vvin vin_src 0 pwl(0 0 4u 0 4.1u {vref} 9u {vref} 9.1u {mid_high} 14u {mid_high} 14.1u {mid_low})
 rvin vin_src vin 1k
 
-* WAKE, TWO CONVERSIONS, POWER-DOWN IN THE THIRD, WAKE AGAIN
-vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 102n 0 12u 0 12.002u {vdd} 13.5u {vdd} 13.502u 0)
+* WAKE, FOUR CONVERSIONS, POWER-DOWN IN THE FIFTH, WAKE AGAIN
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 102n 0 22u 0 22.002u {vdd} 23.5u {vdd} 23.502u 0)
 rpd pd_src pd 50
 vstart start_src 0 pwl(0 0 300n 0 302n {vdd})
 rstart start_src start 50
@@ -19,7 +23,7 @@ rstart start_src start 50
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 15u
+tran 1n 25u
 write stress.raw
 .endc
 .end

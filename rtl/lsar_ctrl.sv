@@ -63,6 +63,8 @@ module lsar_ctrl (
     // taken at the edge that ends the cycle.
     logic       deciding;
     logic [7:0] result;
+    logic [7:0] code;
+    logic       park_low;
 
     assign deciding = busy && cycle >= 4'd3 && cycle <= 4'd10;
 
@@ -73,19 +75,31 @@ module lsar_ctrl (
 
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
-            dac   <= PARK;
+            code  <= PARK;
             data  <= 8'd0;
             ready <= 1'b0;
         end else begin
             ready <= 1'b0;
             if (deciding && cycle == 4'd10) begin
-                dac   <= PARK;
+                code  <= result | PARK;
                 data  <= result;
                 ready <= 1'b1;
             end else if (deciding) begin
-                dac <= result | (8'd1 << (bit_index - 3'd1));
+                code <= result | (8'd1 << (bit_index - 3'd1));
+            end else if (last) begin
+                code <= PARK;
             end
         end
+
+    // PARK
+    // The code returns to 128 in two steps. Bit 7 rises at the edge that ends
+    // the search and bits 6 to 0 fall at the next falling edge, so no plate
+    // is left between its drivers while the others pull TOP the other way.
+    always_ff @(negedge clk or posedge rst)
+        if (rst) park_low <= 1'b0;
+        else     park_low <= last;
+
+    assign dac = park_low ? PARK : code;
 
     // ANALOG CONTROLS
     // Registered so that no decoding glitch reaches the phase generator.

@@ -67,8 +67,16 @@ module lsar_ctrl_tb;
         s.data      = c == 11 ? value : previous;
         if (c >= 4 && c <= 10)
             s.dac = (value & (8'hff << (11 - c))) | (8'd1 << (10 - c));
+        else if (c == 11)
+            s.dac = value | PARK;
         else
             s.dac = PARK;
+        return s;
+    endfunction
+
+    // The second step of the park, after the falling edge in cycle 11.
+    function automatic state_t parked(state_t s);
+        s.dac = PARK;
         return s;
     endfunction
 
@@ -100,17 +108,33 @@ module lsar_ctrl_tb;
         #(SETTLE);
     endtask
 
-    // Every output moves only at a rising CLK edge or when PD rises.
+    // Checks cycle 11 once more after its falling edge, where bits 6 to 0 of
+    // the code return to 0.
+    task automatic expect_park(state_t want, string where);
+        @(negedge clk);
+        #(SETTLE);
+        expect_state(parked(want), {where, ", after the falling edge"});
+    endtask
+
+    // Every output moves only at a rising CLK edge or when PD rises. The one
+    // exception is the second step of the park: at a falling edge bits 6 to 0
+    // of the code may fall while bit 7 is set and nothing else moves.
     realtime clock_edge_time = -1.0;
+    realtime clock_fall_time = -1.0;
     realtime pd_edge_time = -1.0;
     logic    watching = 1'b0;
+    state_t  seen;
 
     always @(posedge clk) clock_edge_time = $realtime;
+    always @(negedge clk) clock_fall_time = $realtime;
     always @(posedge pd) pd_edge_time = $realtime;
 
-    always @(sample or cmp_en or vcm_split or pd_a or ready or dac or data)
+    always @(sample or cmp_en or vcm_split or pd_a or ready or dac or data) begin
         if (watching && $realtime != clock_edge_time && $realtime != pd_edge_time)
-            fail($sformatf("outputs changed between clock edges to %s", describe(observed())));
+            if ($realtime != clock_fall_time || !seen.dac[7] || observed() !== parked(seen))
+                fail($sformatf("outputs changed between clock edges to %s", describe(observed())));
+        seen = observed();
+    end
 
     int edges = 0;
 
@@ -140,6 +164,8 @@ module lsar_ctrl_tb;
                 expect_state(conversion_state(c, value, result), $sformatf("code %0d cycle %0d", value, c));
             else
                 expect_state(idle_state(value), $sformatf("code %0d idle after READY", value));
+            if (c == CYCLES - 1)
+                expect_park(conversion_state(c, value, result), $sformatf("code %0d cycle %0d", value, c));
         end
         result = value;
     endtask
@@ -168,7 +194,11 @@ module lsar_ctrl_tb;
                 end
                 expect_state(conversion_state(c, value, previous),
                              $sformatf("conversion %0d, code %0d, cycle %0d", n, value, c));
-                if (c == CYCLES - 1) previous = value;
+                if (c == CYCLES - 1) begin
+                    expect_park(conversion_state(c, value, previous),
+                                $sformatf("conversion %0d, code %0d, cycle %0d", n, value, c));
+                    previous = value;
+                end
             end else begin
                 expect_state(idle_state(previous), "idle after the last READY");
             end
@@ -233,10 +263,13 @@ module lsar_ctrl_tb;
                 c = e - RELEASE_EDGES - START_EDGES;
                 if (c < 0)
                     expect_state(idle_state(8'd0), "START held through PD, before cycle 0");
-                else if (c < CYCLES)
+                else if (c < CYCLES) begin
                     expect_state(conversion_state(c, next_value, 8'd0),
                                  $sformatf("START held through PD, code %0d cycle %0d", next_value, c));
-                else
+                    if (c == CYCLES - 1)
+                        expect_park(conversion_state(c, next_value, 8'd0),
+                                    $sformatf("START held through PD, code %0d cycle %0d", next_value, c));
+                end else
                     expect_state(idle_state(next_value), "START held through PD, idle after READY");
             end
             result = next_value;
