@@ -434,36 +434,45 @@ XMPDD PMD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * HELD-PLATE KEEPERS
 * The pull-downs are sized to fall as fast as the pull-ups rise, which leaves a plate that is held
 * low to follow TOP whenever other plates fall. In the return of code 63 to 128, BOT6 fell to
-* -0.12 V on its 0.42 um pull-down at fast_hot. Each upper plate gets a keeper that a NOR3 turns on
-* once a delayed copy of its code has fallen as well, so a falling plate is still driven by its
-* matched pull-down and a plate that stays low is held by the keeper. A rising code releases the
-* keeper with the pull-down, and PHD_B releases it at tracking start.
-XRK7 DF7 DFS7 VSS sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm
-XCK7 DFS7 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 3 ns
+* -0.12 V on its 0.42 um pull-down at fast_hot. Each upper plate gets a keeper that a NOR4 turns on
+* about 5 ns after its code and PHD_B have both fallen, so a falling plate is still driven by its
+* matched pull-down alone and a plate that stays low is held by the keeper. A rising code or PHD_B
+* releases the keeper at once. Without the delay on PHD_B the keepers came on at PHD rise, BOT6
+* outran BOT7 and TOP fell to 0.14 V at slow_cold.
+XRKP PHD_B PHDS_B VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm, shared by the three keepers
+XCKP PHDS_B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XRK7 DF7 DFS7 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK7 DFS7 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 5 ns
 XKA7 KA7 DFS7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKB7 KB7 DF7 KA7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKC7 DK7 PHD_B KB7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKD7 DK7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
-XKE7 DK7 DFS7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKF7 DK7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKB7 KB7 PHDS_B KA7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC7 KC7 DF7 KB7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD7 DK7 PHD_B KC7 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE7 DK7 DF7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
+XKF7 DK7 DFS7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG7 DK7 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases it at tracking start
+XKH7 DK7 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK7 BOT7 DK7 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five times the pull-down, held in the bit 6 decision while BOT6 falls
-XRK6 DF6 DFS6 VSS sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm
-XCK6 DFS6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 3 ns
+XRK6 DF6 DFS6 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK6 DFS6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 5 ns
 XKA6 KA6 DFS6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKB6 KB6 DF6 KA6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKC6 DK6 PHD_B KB6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKD6 DK6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
-XKE6 DK6 DFS6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKF6 DK6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKB6 KB6 PHDS_B KA6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC6 KC6 DF6 KB6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD6 DK6 PHD_B KC6 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE6 DK6 DF6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
+XKF6 DK6 DFS6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG6 DK6 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases it at tracking start
+XKH6 DK6 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK6 BOT6 DK6 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pull-down, held in the return to 128 while bits 5 to 0 fall
-XRK5 DF5 DFS5 VSS sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm
-XCK5 DFS5 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 3 ns
+XRK5 DF5 DFS5 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK5 DFS5 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 5 ns
 XKA5 KA5 DFS5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKB5 KB5 DF5 KA5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKC5 DK5 PHD_B KB5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKD5 DK5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
-XKE5 DK5 DFS5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKF5 DK5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKB5 KB5 PHDS_B KA5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC5 KC5 DF5 KB5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD5 DK5 PHD_B KC5 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE5 DK5 DF5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the keeper with the pull-down as the bit is set
+XKF5 DK5 DFS5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG5 DK5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases it at tracking start
+XKH5 DK5 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK5 BOT5 DK5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the pull-down, held in the MSB decision
 
 .ends lsar_dac
