@@ -122,3 +122,24 @@ The kept design is attempt 1 with the 1.0 um bit 5 pull-down. We ran the other c
 | sampler, fast_hot | `signoff sim signoff/lentil_sar.toml sampler --corner fast_hot` | sampler_thd -92.32 dBc, model_thd_agreement 4.07 dB (missed, 3 dB allowed). The old DAC gives -92.17 dBc and 4.25 dB in the same bench, run from a copy of the project with the old lsar_dac, so the gap does not come from this change |
 
 What is left above 2.05 V at fast_hot comes from the hold-edge dip itself. XMPU7, XMPU6 and XMPU5 (2.090, 2.063 and 2.053 V) see AVDD on their gates against their plates, and the pfet segments of the sampler on BOT7 see 2.067 V, with PHS_B at AVDD. At ff, 105 C and 1.98 V with high passives XMPU7 reads 2.076 V. The DAC only sees PHD and PHD_B, so none of its devices can hold the plates in that window, and a gate parked lower costs input leakage (see attempt 3). The fix belongs in the sampling core. In a scratch copy of the attempt 1 fast_hot deck we removed one of the two fingers of the gate-line pull-down from the extraction. GATE then fell over about 2 ns and returned more of its charge to VIN while the segments were still on. BOT7 reached -0.067 V instead of -0.088 V, BOT6 -0.061 V and BOT5 -0.054 V. XMPU7 read 2.062 V, XMPU6 2.042 V and the BOT7 pfet segment 2.047 V. GATE was still at 0.36 V when PHD rose, which is below the segments' threshold with VIN at 0 V but leaves less margin, so a slower gate line has to be checked against PHD at slow_cold and with a high input. lsar_boost and lsar_phase were not changed.
+
+## Return to 128 at mid-scale codes
+
+The stress bench used to convert 0 V and 1.2 V only, so the return to 128 in cycle 11 either raised bit 7 alone or lowered bits 6 to 0 alone. The bench now also converts 127.5 and 63.5 LSB. In the return from code 127 (0111 1111) bit 7 rises while bits 6 to 0 fall. At fast_hot DN7 fell when DF7 crossed the NOR's low threshold, about 16678.7 ns, but UP7 only fell once DF7 had passed the NAND's high threshold, near 16679.0 ns. The pull-downs of bits 6 to 0 came on in between, so BOT7 floated while the other plates pulled TOP down, and it reached -0.233 V. The pfet segment fingers of BOT7 in the sampler then saw 2.213 V (`signoff sim signoff/lentil_sar.toml stress --corner fast_hot`, commit 09c79ec with the new stress deck). The float comes from the two thresholds of one code input and from unequal code edges. Bit 7 rises through a 20 kohm resistor into 45 fF, while the lower bits fall through resistors with a smaller load.
+
+Each attempt below was judged with the same command and corner.
+
+- The park was split into two monotone steps in lsar_ctrl. Bit 7 rises at the edge that ends the search, and bits 6 to 0 fall at the next falling edge, 208 ns later, while TOP still floats. Both steps are of a kind that the 0 V and 1.2 V conversions already ran, and in the one where bit 7 rises nothing else moves. The bench then read 2.127 V on XMPU6, XMPD6 and the BOT6 segment fingers, in the second step of the return from code 63. BOT6 stays low there, held by its 0.42 um pull-down, while bits 5 to 0 take TOP down by 63 LSB, and it followed TOP to -0.122 V.
+- The bit 6 pull-down was doubled to 0.84 um. The return from 63 then read 2.084 V. At 1.26 um the bit 6 decision read 2.103 V, because BOT6 fell ahead of BOT5 and dragged the held BOT7 down. One device cannot both match the rising slew and hold a plate against the others.
+- Each of bits 7, 6 and 5 got a keeper, a 4, 4 and 2 um NMOS that a NOR4 turns on once a 5 ns copy of the code input and of PHD_B have fallen as well. The matched pull-down still sets the falling slew, the keeper holds a plate that stays low, and a rising code or PHD_B releases it at once. A first version took PHD_B without the delay. The keepers then came on at PHD rise, BOT6 fell ahead of BOT7 in the 1.2 V conversion, and TOP dipped to 0.14 V at slow_cold (0.36 V before). With the delayed copy TOP stays above 0.36 V at slow_cold and 0.42 V at fast_hot.
+
+| Run (stress bench with the mid-scale conversions) | fast_hot | slow_cold | ss, -40 C, 1.98 V |
+|---|---|---|---|
+| before, commit 09c79ec | 2.213 V, BOT7 segments, return from 127 | | |
+| park in two steps | 2.127 V, BOT6, return from 63 | | |
+| and bit 6 pull-down 0.84 um | 2.088 V, XMPU7 at the hold edge (2.084 V return from 63) | | |
+| park in two steps and keepers, kept | 2.0885 V, XMPU7 at the hold edge | 1.778 V | 2.085 V, comparator |
+
+The fast_hot and slow_cold figures of the kept design come from `signoff sim signoff/lentil_sar.toml stress --corner X` and the crossing from `signoff sim scripts/crossings.toml stress --corner slow_cold_high`, on the extracted core and comparator at commit 603ac4b plus the delayed PHD_B. With the kept design the worst devices at fast_hot are those of the hold edge and of cmp_en_b, and no return to 128 is among the ten worst.
+
+An asynchronous PD in the middle of a search still parks the code in one step, because the logic's reset sets all eight bits at once. PD in cycle 10 after a code such as 0111 1110 is therefore the same mixed step as before, and no bench runs it.

@@ -2,9 +2,11 @@
 
 lsar_ctrl is a two-flop synchroniser on PD release and on START, a twelve-cycle sequencer and the successive-approximation register. Every output to the analog blocks is registered, so no decoding glitch reaches the phase generator.
 
+The code returns to 128 in two steps at the end of a conversion. At the rising edge that ends the search the result is written to DATA and the code becomes the result with bit 7 set. At the falling edge 208 ns later a negative-edge flop masks bits 6 to 0, and the code register itself is set to 128 at the next rising edge. Each step then only raises or only lowers plates, so no plate floats between its drivers while the others pull TOP the other way (see the DAC notes, return to 128 at mid-scale codes). PD parks the code in one step, because it acts without a clock.
+
 ## Testbench
 
-tb/lsar_ctrl_tb.sv runs lsar_ctrl against a behavioural comparator that holds the input level when SAMPLE falls and, at each falling CLK edge with CMP_EN high, answers `dac > level`. Every output is compared with the expected state at every rising edge, and a second check flags any output that moves other than at a rising CLK edge or at PD. The cases are every code from 0 to 255 from single START pulses with idle between them, every code again with START held, PD asserted in each of the twelve cycles in either half of the clock and released (the park state is checked at once and at every edge, then the next conversion), and idle with the reservoir split and the code at 128. The same file runs in Icarus and in Verilator.
+tb/lsar_ctrl_tb.sv runs lsar_ctrl against a behavioural comparator that holds the input level when SAMPLE falls and, at each falling CLK edge with CMP_EN high, answers `dac > level`. Every output is compared with the expected state at every rising edge, and cycle 11 once more after its falling edge. A second check flags any output that moves other than at a rising CLK edge or at PD, except bits 6 to 0 of the code falling at a falling edge while bit 7 is set and nothing else moves. The cases are every code from 0 to 255 from single START pulses with idle between them, every code again with START held, PD asserted in each of the twelve cycles in either half of the clock and released (the park state is checked at once and at every edge, then the next conversion), and idle with the reservoir split and the code at 128. The same file runs in Icarus and in Verilator.
 
 tb/lsar_ctrl_reset_tb.sv holds three copies of the design with no initial values, with CLK running, stopped low and stopped high. It counts every output bit that is unknown after PD, at release and over the edges after it. Icarus reports every bit of a word selected by a variable index as unknown, so the test copies the word into a variable before checking it.
 
