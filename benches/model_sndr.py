@@ -28,6 +28,7 @@ def main():
     # TRACKING, DAC STEPS AND HOLD
     unit, rows = tracking.sweep(folder, ROOT, vdd)
     levels, taus = tracking.tau_table(rows)
+    leakage_levels, currents = tracking.leakage_table(rows)
     weights, gain = tracking.dac_weights(rows)
     ordered = sorted(rows, key=lambda row: row["level"])
     droops = np.array([row["droop"] for row in ordered])
@@ -35,10 +36,11 @@ def main():
     print(f"gain = {gain:.4f}")
     for bit, weight in zip(range(7, -1, -1), weights):
         print(f"weight_{bit} = {weight:.4f}")
-    for level, tau, droop in zip(levels, taus, droops):
-        name = int(round(level * 10))
+    for level, tau, droop, current in zip(levels, taus, droops, currents):
+        name = tracking.level_name(level)
         print(f"tau_{name}_ns = {tau * 1e9:.4f}")
         print(f"droop_{name}_v_per_s = {droop:.4g}")
+        print(f"iin_{name}_na = {current * 1e9:.4f}")
 
     # COMPARATOR
     offset, integration, noise = comparator(folder, ROOT, vdd, vref, 0.75 * vref)
@@ -59,6 +61,9 @@ def main():
         "tau_s": taus,
         "droop_vin": levels,
         "droop_rate": droops,
+        "leakage_vin": leakage_levels,
+        "leakage_a": currents,
+        "source_resistance": tracking.SOURCE_RESISTANCE,
         "comparator_offset": offset / gain,
         "comparator_sigma": noise / gain,
     }

@@ -6,12 +6,13 @@ import sys
 
 import numpy as np
 
-from tracking import (BITS, CYCLES, LOGIC_DELAY, PERIOD, at, deck, edge, frame_waves, netlist_lines,
-                      plate_tau, run, sweep, tau_table, worst_ron_c)
+from tracking import (BITS, CYCLES, LOGIC_DELAY, PERIOD, SOURCE_RESISTANCE, at, deck, edge, frame_waves,
+                      leakage_table, level_name, netlist_lines, plate_tau, run, sweep, tau_table,
+                      worst_ron_c)
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
-from model.converter import sampled_values  # noqa: E402
+from model.converter import leakage_drop, sampled_values  # noqa: E402
 
 SAMPLES = 64
 SINE_CYCLES = 31
@@ -47,6 +48,12 @@ def hd2_dbc(samples, bin_index):
     return thd_db(samples, bin_index, count=2)
 
 
+def model_held(source, slope, tau_levels, taus, leakage_levels, currents):
+    """The model's held values: s = VIN - tau(VIN) dVIN/dt - R_s I_in(VIN), VIN at the source."""
+    return (sampled_values(source, slope, tau_levels, taus)
+            - leakage_drop(source, leakage_levels, currents, SOURCE_RESISTANCE))
+
+
 def held_values(codes, differences, references, gains):
     """Held inputs from the codes, TOP - REFN at each code and the DAC gain k."""
     gain = float(np.mean(gains))
@@ -68,15 +75,17 @@ def main():
     unit, rows = sweep(folder, ROOT, vdd)
     for row in rows:
         for bit, resistance in zip(BITS, row["resistances"]):
-            print(f"ron_{bit}_{int(round(row['level'] * 10))} = {resistance:.1f}")
+            print(f"ron_{bit}_{level_name(row['level'])} = {resistance:.1f}")
     for row in rows:
         for bit, lag in zip(BITS, row["plate_lags"]):
-            print(f"lag_{bit}_{int(round(row['level'] * 10))}_ns = {lag * 1e9:.4f}")
+            print(f"lag_{bit}_{level_name(row['level'])}_ns = {lag * 1e9:.4f}")
     print(f"ron_c_max_ns = {worst_ron_c(rows, unit) * 1e9:.3f}")
     levels, taus = tau_table(rows)
+    leakage_levels, currents = leakage_table(rows)
     for row in sorted(rows, key=lambda row: row["level"]):
-        name = int(round(row["level"] * 10))
+        name = level_name(row["level"])
         print(f"tau_seg_{name}_ns = {plate_tau(row['plate_lags']) * 1e9:.4f}")
+        print(f"iin_{name}_na = {row['leakage'] * 1e9:.4f}")
 
     # HELD SAMPLES OF A COHERENT SINE
     frequency = SINE_CYCLES / (SAMPLES * CYCLES * PERIOD)
@@ -109,17 +118,22 @@ def main():
     print(f"thd_dbc = {thd:.2f}")
 
     # MODEL OF THE SAME RECORD
-    # tau(VIN) from this run's sweep: the source, the plates' lags and the top-plate reset gate.
+    # tau(VIN) and I_in(VIN) from this run's sweep: the source, the plates' lags and the top-plate
+    # reset gate, and the input's own current through the 1 kohm source.
     angle = 2 * np.pi * frequency * np.array(instants) + phase
     source = 0.5 * vref + amplitude * np.sin(angle)
     slope = 2 * np.pi * frequency * amplitude * np.cos(angle)
-    model = sampled_values(source, slope, levels, taus)
+    model = model_held(source, slope, levels, taus, leakage_levels, currents)
     model_thd = thd_db(model, SINE_CYCLES)
     print(f"model_thd_dbc = {model_thd:.2f}")
     print(f"model_gap_db = {abs(model_thd - thd):.2f}")
     print(f"model_gap_signed_db = {model_thd - thd:.2f}")
     print(f"hd2_dbc = {hd2_dbc(held, SINE_CYCLES):.2f}")
     print(f"model_hd2_dbc = {hd2_dbc(model, SINE_CYCLES):.2f}")
+    tau_alone = sampled_values(source, slope, levels, taus)
+    leakage_alone = source - leakage_drop(source, leakage_levels, currents, SOURCE_RESISTANCE)
+    print(f"model_hd2_tau_alone_dbc = {hd2_dbc(tau_alone, SINE_CYCLES):.2f}")
+    print(f"model_hd2_leakage_alone_dbc = {hd2_dbc(leakage_alone, SINE_CYCLES):.2f}")
     # for the datasheet's spectrum plot (make plots)
     np.savetxt(folder / "held.csv", np.column_stack([held, model]), delimiter=",",
                header="held_v,model_v")

@@ -23,14 +23,29 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # SWEEP SETTINGS
 # Each level is held at code 128 after sampling and then has one bit toggled, which keeps TOP
 # inside 0.3 to 1.5 V: the MSB is cleared where TOP is highest, bits 5 and 6 are set where it
-# is lowest.
-SWEEP = [(0.0, 7), (0.1, 4), (0.2, 3), (0.4, 2), (0.6, 1), (0.8, 0), (1.0, 5), (1.2, 6)]
+# is lowest. The input leakage changes fastest below 0.2 V, so 0.05 and 0.15 V are added there
+# with the two smallest bits, which are read twice.
+SWEEP = [(0.0, 7), (0.05, 0), (0.1, 4), (0.15, 1), (0.2, 3), (0.4, 2), (0.6, 1), (0.8, 0), (1.0, 5),
+         (1.2, 6)]
 PARK = 128
-RON_CURRENT_PER_UNIT = 50e-9    # test current per unit capacitor, so every segment drops about the same
 RAMP_STEP = 0.05                # VIN ramp into each level while tracking
 RAMP_TIME = 40e-9
 RAMP_START = 400e-9             # after SAMPLE rises
 UNIT_RAMP = 1e6                 # V/s on the stand-alone unit capacitor
+
+# Ron test currents
+# They flow only between the ramp and the Ron reading, so the ramp, the static reading at the
+# level, the sampling instant and the hold see the converter's own currents alone.
+RON_CURRENT_PER_UNIT = 50e-9    # test current per unit capacitor, so every segment drops about the same
+RON_ON = 100e-9                 # after the ramp
+RON_LEAD = 300e-9               # Ron read this long before SAMPLE falls, then the currents stop
+RON_EDGE = 10e-9
+STATIC_LEAD = 50e-9             # static reading before SAMPLE falls
+
+
+def level_name(level):
+    """A swept level in millivolts for figure names, such as 50mv."""
+    return f"{int(round(level * 1000))}mv"
 
 
 def edge(index):
@@ -179,9 +194,10 @@ def sweep_frames(plan=SWEEP):
             "level": level,
             "bit": bit,
             "slope": (level - ramp_start_level(level)) / RAMP_TIME,
-            "static": ramp - 2e-9,
             "ramped": ramp + RAMP_TIME - 0.5e-9,
-            "ron": edge(base + 3) - 5e-9,
+            "ron_on": ramp + RAMP_TIME + RON_ON,
+            "ron": edge(base + 3) - RON_LEAD,
+            "static": edge(base + 3) - STATIC_LEAD,
             "before_step": edge(base + 3) + READ_AFTER,
             "after_step": edge(base + 4) + READ_AFTER,
             "hold_end": edge(base + 10) + READ_AFTER,
@@ -189,28 +205,53 @@ def sweep_frames(plan=SWEEP):
     return frames
 
 
+def ron_current_source(name, plus, minus, current, frames):
+    """A test current from plus to minus, on from ron_on to just after the Ron reading."""
+    points = [(0.0, 0.0)]
+    for frame in frames:
+        stop = frame["ron"] + 1e-9
+        points += [(frame["ron_on"], 0.0), (frame["ron_on"] + RON_EDGE, current), (stop, current),
+                   (stop + RON_EDGE, 0.0)]
+    return f"{name} {plus} {minus} pwl(" + " ".join(f"{t:.6e} {i:.6g}" for t, i in points) + ")"
+
+
+def ron_current_sources(frames):
+    """The Ron test currents out of every bottom plate, and their sum into VIN.
+
+    The sum is fed into VIN so that the source resistor carries none of it. VIN then stays at the
+    level, and so does the bootstrapped gate, whose charger leaks at some corners at a rate that
+    depends on it.
+    """
+    lines = [ron_current_source(f"iron{index}", f"xana.{bit}", "0", RON_CURRENT_PER_UNIT * weight, frames)
+             for index, (bit, weight) in enumerate(zip(BITS, WEIGHTS))]
+    lines.append(ron_current_source("ironvin", "0", "vin", RON_CURRENT_PER_UNIT * sum(WEIGHTS), frames))
+    return lines
+
+
 def sweep(folder, root, vdd, plan=SWEEP):
-    """Tracking and hold of the whole converter at each level: Ron, tau terms, bit steps and droop."""
+    """Tracking and hold of the whole converter at each level: Ron, tau terms, leakage, bit steps
+    and droop."""
     levels = [level for level, _bit in plan]
+    frames = sweep_frames(plan)
     sources, _reads, stop = frame_waves([(PARK, PARK ^ (1 << bit)) for _level, bit in plan], vdd)
-    extra = [f"iron{k} xana.{bit} 0 {RON_CURRENT_PER_UNIT * weight:g}" for k, (bit, weight) in
-             enumerate(zip(BITS, WEIGHTS))]
+    extra = ron_current_sources(frames)
     # a lone unit capacitor of the array, to read the corner's capacitance
     extra += ["vunit unit_src 0 pwl(0 0 1u 1)", "vunitsense unit_src unit 0",
               "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1"]
     saves = ["v(vin)", "v(vin_src)", "v(vref)", "v(xana.top)", "v(xana.refn)", "v(xana.vcm)",
-             "i(vunitsense)"] + [f"v(xana.{bit})" for bit in BITS]
+             "i(vunitsense)", "i(vvin)"] + [f"v(xana.{bit})" for bit in BITS]
     options = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
     # sweep.raw stays in the run folder as the record of the lags; no bench reads it back
     names, data = run(deck(netlist_lines(root), sources, sweep_source(levels), extra, saves, stop,
                            options, "sweep.raw", "tracking sweep"), folder, "sweep", keep=True)
-    unit, rows = sweep_figures(names, data, sweep_frames(plan))
+    unit, rows = sweep_figures(names, data, frames)
     write_sweep_table(folder / "sweep.csv", unit, rows)
     return unit, rows
 
 
 def sweep_figures(names, data, frames):
-    """Segment resistances, the tau terms, one bit's step and the hold droop at each level."""
+    """Segment resistances, the tau terms, the input leakage, one bit's step and the hold droop at
+    each level."""
     unit = at(names, data, "i(vunitsense)", 0.5e-6) / UNIT_RAMP
     if not unit > 0:
         raise ValueError(f"unit capacitance {unit} is not positive")
@@ -233,6 +274,7 @@ def sweep_figures(names, data, frames):
             "tau_source": ramp_lag(names, data, frame, "vin_src", "vin"),
             "tau_top": ramp_lag(names, data, frame, "xana.top", "xana.vcm"),
             "plate_lags": plate_lags(names, data, frame),
+            "leakage": input_leakage(names, data, frame),
             "bit": frame["bit"],
             "bit_step": step / reference,
             "gain": gain,
@@ -247,7 +289,8 @@ def ramp_lag(names, data, frame, plus, minus):
     """lag = [(V_plus - V_minus)(t_ramped) - (V_plus - V_minus)(t_static)] / (dVIN/dt).
 
     The difference across the element at the end of the frame's tracking ramp, less the same
-    difference just before the ramp (which holds the Ron test currents' drops), over the ramp rate.
+    difference once VIN has settled at the level, over the ramp rate. The Ron test currents are off
+    at both readings, so the static difference holds only the drop of the converter's own leakage.
     """
     slope = frame["slope"]
     if not np.isfinite(slope) or slope == 0:
@@ -256,6 +299,14 @@ def ramp_lag(names, data, frame, plus, minus):
     if not np.all(np.isfinite(readings)):
         raise ValueError(f"{plus} or {minus} holds NaN or infinity in the ramp")
     return ((readings[0] - readings[1]) - (readings[2] - readings[3])) / slope
+
+
+def input_leakage(names, data, frame):
+    """I_in = -I(vvin) at the static reading: the current into VIN with the test currents off."""
+    current = -at(names, data, "i(vvin)", frame["static"])
+    if not np.isfinite(current):
+        raise ValueError(f"input current {current} at {frame['level']} V is not a finite number")
+    return current
 
 
 def plate_lags(names, data, frame):
@@ -289,7 +340,7 @@ def plate_loads(row, unit):
 def write_sweep_table(path, unit, rows):
     """One line a level: the tau terms, and each plate's Ron, lag and load besides its array share."""
     header = ["level_v", "tau_source_ns", "tau_top_ns", "tau_seg_ns", "tau_seg_ron_c_ns", "tau_ns",
-              "c_in_pf", "c_plates_pf"]
+              "c_in_pf", "c_plates_pf", "i_in_na"]
     for kind in ("ron_ohm", "lag_ns", "load_ff"):
         header += [f"{kind}_{bit}" for bit in BITS]
     lines = []
@@ -300,7 +351,8 @@ def write_sweep_table(path, unit, rows):
                   (row["tau_source"] + seg + row["tau_top"]) * 1e9,
                   # the source's current against the plates' currents, sum_i lag_i / Ron_i
                   row["tau_source"] / SOURCE_RESISTANCE * 1e12,
-                  (sum(plate_loads(row, unit)) + sum(WEIGHTS) * unit) * 1e12]
+                  (sum(plate_loads(row, unit)) + sum(WEIGHTS) * unit) * 1e12,
+                  row["leakage"] * 1e9]
         values += list(row["resistances"]) + [lag * 1e9 for lag in row["plate_lags"]]
         values += [load * 1e15 for load in plate_loads(row, unit)]
         lines.append(",".join(f"{value:.6g}" for value in values))
@@ -342,17 +394,32 @@ def tau_table(rows):
     return levels, taus
 
 
+def leakage_table(rows):
+    """I_in(VIN) at each swept level, the current into VIN while tracking (positive into the macro)."""
+    rows = sorted(rows, key=lambda row: row["level"])
+    levels = np.array([row["level"] for row in rows])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("swept levels repeat")
+    currents = np.array([row["leakage"] for row in rows], dtype=float)
+    if not np.all(np.isfinite(currents)):
+        raise ValueError(f"input currents {currents} are not all finite")
+    return levels, currents
+
+
 def dac_weights(rows):
     """Bit weights in units and the gain k from each bit's step at TOP.
 
-    step_b = k w_b / 256 (as a fraction of VREF), and the dummy is taken equal to bit 0, so
-    k = sum_b step_b + step_0 and w_b = 256 step_b / k.
+    step_b = k w_b / 256 (as a fraction of VREF), each the mean of the frames that toggle bit b, and
+    the dummy is taken equal to bit 0, so k = sum_b step_b + step_0 and w_b = 256 step_b / k.
     """
-    steps = {row["bit"]: row["bit_step"] for row in rows}
-    if sorted(steps) != list(range(8)):
-        raise ValueError(f"bit steps found for bits {sorted(steps)}, not 0 to 7")
-    if min(steps.values()) <= 0:
+    found = {}
+    for row in rows:
+        found.setdefault(row["bit"], []).append(row["bit_step"])
+    if sorted(found) != list(range(8)):
+        raise ValueError(f"bit steps found for bits {sorted(found)}, not 0 to 7")
+    if min(min(values) for values in found.values()) <= 0:
         raise ValueError("a bit step is not positive")
+    steps = {bit: float(np.mean(values)) for bit, values in found.items()}
     gain = sum(steps.values()) + steps[0]
     weights = np.array([256 * steps[bit] / gain for bit in range(7, -1, -1)])
     return weights, gain

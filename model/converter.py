@@ -7,11 +7,11 @@ BITS = 8
 CODES = 1 << BITS
 WEIGHTS = (128, 64, 32, 16, 8, 4, 2, 1, 1)      # MSB first, dummy last
 CYCLES = 12                                     # clock cycles a conversion
-EFFECTS = ("ktc", "comparator", "offset", "sampler", "mismatch", "droop")
-STATIC_EFFECTS = ("offset", "mismatch", "droop")
+EFFECTS = ("ktc", "comparator", "offset", "sampler", "leakage", "mismatch", "droop")
+STATIC_EFFECTS = ("offset", "leakage", "mismatch", "droop")
 
 REQUIRED = ("sigma_unit", "tau_vin", "tau_s", "comparator_sigma", "comparator_offset",
-            "droop_vin", "droop_rate")
+            "droop_vin", "droop_rate", "leakage_vin", "leakage_a", "source_resistance")
 DEFAULTS = {
     "vref": 1.2,
     "clock_hz": 2.4e6,
@@ -54,13 +54,13 @@ def finite_array(values, name, length=None):
     return array
 
 
-def check_table(points, values, name, vref):
-    """A table over the input: points strictly rising and spanning 0 to VREF."""
+def check_table(points, values, name, vref=None):
+    """A table over the input: points strictly rising and, given VREF, spanning 0 to VREF."""
     points = finite_array(points, f"{name} points")
     values = finite_array(values, f"{name} values", length=points.size)
     if points.size < 2 or np.any(np.diff(points) <= 0):
         raise ValueError(f"{name} points must rise strictly, got {points}")
-    if points[0] > 0 or points[-1] < vref:
+    if vref is not None and (points[0] > 0 or points[-1] < vref):
         raise ValueError(f"{name} spans {points[0]} to {points[-1]} V, not 0 to {vref} V")
     return points, values
 
@@ -84,6 +84,7 @@ def parameters(raw):
         "sigma_unit": finite_number(given["sigma_unit"], "sigma_unit", minimum=0),
         "comparator_sigma": finite_number(given["comparator_sigma"], "comparator_sigma", minimum=0),
         "comparator_offset": finite_number(given["comparator_offset"], "comparator_offset"),
+        "source_resistance": finite_number(given["source_resistance"], "source_resistance", minimum=0),
     }
     weights = finite_array(given["weights"], "weights", length=BITS + 1)
     if np.any(weights <= 0):
@@ -100,6 +101,8 @@ def parameters(raw):
         raise ValueError(f"tau must not be negative, got {checked['tau_s']}")
     checked["droop_vin"], checked["droop_rate"] = check_table(given["droop_vin"], given["droop_rate"],
                                                               "droop", checked["vref"])
+    checked["leakage_vin"], checked["leakage_a"] = check_table(given["leakage_vin"], given["leakage_a"],
+                                                               "leakage", checked["vref"])
     if given["decision_times"] is None:
         checked["decision_times"] = default_decision_times(checked["clock_hz"])
     else:
@@ -157,6 +160,13 @@ def tau_at(vin, tau_vin, tau_s):
 def sampled_values(vin, slope, tau_vin, tau_s):
     """Held value before noise: s = VIN - tau(VIN) dVIN/dt at the sampling instant."""
     return vin - tau_at(vin, tau_vin, tau_s) * slope
+
+
+def leakage_drop(vin, leakage_vin, leakage_a, source_resistance):
+    """Drop across the source from the input's own current: R_s I_in(VIN), I_in interpolated linearly."""
+    points, currents = check_table(leakage_vin, leakage_a, "leakage")
+    resistance = finite_number(source_resistance, "source_resistance", minimum=0)
+    return resistance * np.interp(vin, points, currents)
 
 
 def ktc_sigma(capacitance, temperature_c):
@@ -237,7 +247,11 @@ def convert(vin, slope, params, seed=1, effects=EFFECTS, capacitances=None):
     else:
         capacitances = params["weights"] * params["unit_capacitance"]
 
+    # held value s = VIN - tau(VIN) dVIN/dt - R_s I_in(VIN), each term with its effect
     sample = sampled_values(vin, slope, params["tau_vin"], params["tau_s"]) if "sampler" in effects else vin
+    if "leakage" in effects:
+        sample = sample - leakage_drop(vin, params["leakage_vin"], params["leakage_a"],
+                                       params["source_resistance"])
     if "ktc" in effects:
         sample = sample + ktc_noise(vin.size, params["sample_capacitance"], params["temperature_c"],
                                     streams["ktc"])
@@ -387,7 +401,7 @@ def max_abs(values):
 
 
 # ERROR BUDGET
-BUDGET_TERMS = ("quantisation", "ktc", "comparator_noise", "sampler", "mismatch", "droop")
+BUDGET_TERMS = ("quantisation", "ktc", "comparator_noise", "sampler", "leakage", "mismatch", "droop")
 
 
 def static_error(vin, params, seed, effect, step):
@@ -420,6 +434,8 @@ def error_budget(params, seed=1, points=4096, cycles=1987):
                                    streams["ktc"]), cycles),
         "comparator_noise": params["comparator_sigma"],
         "sampler": error_rms(sampled_values(vin, slope, params["tau_vin"], params["tau_s"]), cycles),
+        "leakage": error_rms(leakage_drop(vin, params["leakage_vin"], params["leakage_a"],
+                                          params["source_resistance"]), cycles),
         "mismatch": error_rms(static_error(vin, params, seed, "mismatch", step), cycles),
         "droop": error_rms(static_error(vin, params, seed, "droop", step), cycles),
     }

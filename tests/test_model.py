@@ -31,6 +31,9 @@ def base(**changes):
         "comparator_offset": 0.0,
         "droop_vin": [0.0, 1.2],
         "droop_rate": [0.0, 0.0],
+        "leakage_vin": [0.0, 1.2],
+        "leakage_a": [0.0, 0.0],
+        "source_resistance": 1e3,
     }
     params.update(changes)
     return params
@@ -136,6 +139,94 @@ def test_budget_sampler_term_is_the_harmonic():
     budget = model.error_budget(base(tau_s=[1e-9 + slope_per_volt * level for level in levels]))
     expected = slope_per_volt * AMPLITUDE ** 2 * OMEGA / 2 / np.sqrt(2)
     assert budget["sampler"]["rms_v"] == pytest.approx(expected, rel=0.01)
+
+
+# INPUT LEAKAGE
+# A current of 20 nA/V x |VIN - VREF/2| through 1 kohm: the drop is 20 uV/V x A |sin|, whose second
+# harmonic is 4 / (3 pi) of its peak and whose rms without DC is sqrt(1/2 - 4 / pi^2) of it.
+VEE = {"leakage_vin": [0.0, 0.6, 1.2], "leakage_a": [12e-9, 0.0, 12e-9]}
+
+
+def test_leakage_drop_known_values():
+    drop = model.leakage_drop([0.0, 0.3, 0.6, 0.9, 1.2], VEE["leakage_vin"], VEE["leakage_a"], 1e3)
+    assert drop == pytest.approx([12e-6, 6e-6, 0.0, 6e-6, 12e-6], abs=1e-15)
+    assert model.leakage_drop([0.5], [0.0, 1.2], [-3e-9, -3e-9], 4.7e3) == pytest.approx([-14.1e-6])
+
+
+@pytest.mark.parametrize("current, shift", [(2 * STEP / 1e3, -2), (-3 * STEP / 1e3, 3)])
+def test_leakage_current_shifts_codes(current, shift):
+    # current into VIN lowers the held value: s = VIN - R_s I_in
+    codes = np.array([10, 100, 129, 240])
+    params = base(leakage_a=[current, current])
+    found = model.convert(*still(centres(codes)), params, effects=("leakage",))
+    np.testing.assert_array_equal(found, codes + shift)
+    unchanged = model.convert(*still(centres(codes)), params, effects=())
+    np.testing.assert_array_equal(unchanged, codes)
+
+
+def test_leakage_second_harmonic_known_answer():
+    vin, slope = model.coherent_sine(POINTS, CYCLES)
+    held = vin - model.leakage_drop(vin, VEE["leakage_vin"], VEE["leakage_a"], 1e3)
+    second_bin = model.harmonic_bins(POINTS, CYCLES, 2)[0]
+    expected = 20e-6 * AMPLITUDE * 4 / (3 * np.pi)
+    # the held value gains +expected cos(2 theta): the drop is largest at both ends of the swing
+    assert tone(held)[second_bin].real == pytest.approx(expected, rel=0.01)
+    assert abs(tone(held)[second_bin].imag) < 0.01 * expected
+    harmonics = model.harmonic_bins(POINTS, CYCLES, 2)
+    power = model.power_spectrum(held, CYCLES)
+    assert 10 * np.log10(power[harmonics[0]] / power[CYCLES]) == pytest.approx(
+        20 * np.log10(20e-6 * 4 / (3 * np.pi)), abs=0.05)
+    doubled = vin - model.leakage_drop(vin, VEE["leakage_vin"], VEE["leakage_a"], 2e3)
+    assert model.thd_db(doubled, CYCLES, 2) - model.thd_db(held, CYCLES, 2) == pytest.approx(6.02, abs=0.05)
+
+
+def test_budget_leakage_term():
+    budget = model.error_budget(base(**VEE))
+    assert budget["leakage"]["rms_v"] == pytest.approx(20e-6 * AMPLITUDE * np.sqrt(0.5 - 4 / np.pi ** 2),
+                                                       rel=0.01)
+    assert budget["sampler"]["rms_v"] < 1e-12
+
+
+@pytest.mark.parametrize("changes", [
+    {"leakage_a": [1e-9, np.nan]},
+    {"leakage_a": [1e-9, 1e-9, 1e-9]},
+    {"leakage_a": "12 nA"},
+    {"leakage_vin": [0.0, 1.0]},
+    {"leakage_vin": [1.2, 0.0]},
+    {"source_resistance": -1e3},
+    {"source_resistance": float("nan")},
+    {"source_resistance": "1k"},
+])
+def test_garbled_leakage_fails(changes):
+    with pytest.raises(ValueError):
+        model.parameters(base(**changes))
+    with pytest.raises(ValueError):
+        model.convert([0.5], [0.0], base(**changes), effects=("leakage",))
+
+
+@pytest.mark.parametrize("key", ["leakage_vin", "leakage_a", "source_resistance"])
+def test_missing_leakage_fails(key):
+    params = base()
+    del params[key]
+    with pytest.raises(ValueError):
+        model.parameters(params)
+
+
+@pytest.mark.parametrize("points, currents, resistance", [
+    ([0.0, 1.2], [1e-9, np.nan], 1e3),
+    ([0.0, 1.2], [1e-9], 1e3),
+    ([0.6, 0.0], [1e-9, 1e-9], 1e3),
+    ([0.0, 1.2], [1e-9, 1e-9], None),
+])
+def test_leakage_drop_garbled_table_fails(points, currents, resistance):
+    with pytest.raises(ValueError):
+        model.leakage_drop([0.5], points, currents, resistance)
+
+
+def test_parameter_set_without_leakage_fails():
+    # written before the input leakage entered the model
+    with pytest.raises(ValueError):
+        linearity_script().load_parameters(CASES / "model_parameters.json")
 
 
 # KT/C
@@ -304,7 +395,7 @@ def test_worst_seed_rejects_garbled_values():
 
 def test_linearity_script_on_the_case(tmp_path, capsys):
     script = linearity_script()
-    params = json.loads((CASES / "model_parameters.json").read_text())
+    params = json.loads((CASES / "model_parameters_leakage.json").read_text())
     assert script.main(["--out", str(tmp_path), "--seeds", "3", "--points", "4096", "--cycles", "1987",
                         "--points-per-code", "16"], parameters=params) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

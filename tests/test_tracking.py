@@ -35,22 +35,29 @@ def test_ramps_stay_inside_the_input_range():
 
 
 def synthetic_sweep(resistance=200.0, tau_source=3e-9, tau_top=1e-9, gain=0.96, droop=-50.0,
-                    unit=10e-15, plate_lag=2e-9):
-    """A made-up raw record with known segment drops, ramp lags, DAC step and droop."""
+                    unit=10e-15, plate_lag=2e-9, leakage=(-15e-9, 2e-9)):
+    """A made-up raw record with known segment drops, ramp lags, input currents, DAC step and droop.
+
+    The test currents' drops are there only in their own window, and each frame's input current
+    drops across the source all through the frame, so neither may enter a lag.
+    """
     frames = tracking.sweep_frames([(0.2, 3), (1.0, 7)])
     times = np.linspace(0, frames[-1]["hold_end"] + 1e-6, 400001)
     columns = {name: np.zeros_like(times) for name in
                ["v(vin)", "v(vin_src)", "v(vref)", "v(xana.top)", "v(xana.refn)", "v(xana.vcm)",
-                "i(vunitsense)"] + [f"v(xana.{bit})" for bit in tracking.BITS]}
+                "i(vunitsense)", "i(vvin)"] + [f"v(xana.{bit})" for bit in tracking.BITS]}
     columns["v(vref)"][:] = 1.2
     columns["i(vunitsense)"][:] = unit * tracking.UNIT_RAMP
-    for frame in frames:
-        ramp = (times > frame["static"] + 1e-9) & (times <= frame["ramped"] + 1e-9)
+    for frame, current in zip(frames, leakage):
+        whole = (times > frame["ramped"] - tracking.RAMP_TIME - 10e-9) & (times < frame["hold_end"])
+        columns["i(vvin)"][whole] = -current
+        columns["v(vin_src)"][whole] += tracking.SOURCE_RESISTANCE * current
+        ramp = (times > frame["ramped"] + 0.5e-9 - tracking.RAMP_TIME) & (times <= frame["ramped"] + 1e-9)
         columns["v(vin_src)"][ramp] += tau_source * frame["slope"]
         columns["v(xana.top)"][ramp] += tau_top * frame["slope"]
         for bit in tracking.BITS:
             columns[f"v(xana.{bit})"][ramp] -= plate_lag * frame["slope"]
-        window = (times > frame["ramped"] + 2e-9) & (times < frame["before_step"] - 10e-9)
+        window = (times > frame["ron_on"] + tracking.RON_EDGE) & (times < frame["ron"] + 1e-9)
         for bit, weight in zip(tracking.BITS, tracking.WEIGHTS):
             columns[f"v(xana.{bit})"][window] -= resistance * tracking.RON_CURRENT_PER_UNIT * weight
         hold = times >= frame["after_step"] - 50e-9
@@ -68,6 +75,7 @@ def test_sweep_figures_known_answers():
     names, data, frames = synthetic_sweep()
     unit, rows = tracking.sweep_figures(names, data, frames)
     assert unit == pytest.approx(10e-15)
+    assert [row["leakage"] for row in rows] == pytest.approx([-15e-9, 2e-9], rel=1e-6)
     for row in rows:
         assert row["resistances"] == pytest.approx([200.0] * 9, rel=1e-3)
         assert row["tau_source"] == pytest.approx(3e-9, rel=1e-3)
@@ -82,6 +90,50 @@ def test_sweep_figures_sign_of_droop():
     names, data, frames = synthetic_sweep(droop=80.0)
     _unit, rows = tracking.sweep_figures(names, data, frames)
     assert rows[0]["droop"] == pytest.approx(80.0, rel=1e-2)
+
+
+def test_sweep_figures_sign_of_leakage():
+    names, data, frames = synthetic_sweep(leakage=(4e-9, -30e-9))
+    _unit, rows = tracking.sweep_figures(names, data, frames)
+    assert [row["leakage"] for row in rows] == pytest.approx([4e-9, -30e-9], rel=1e-6)
+    assert [row["tau_source"] for row in rows] == pytest.approx([3e-9, 3e-9], rel=1e-3)
+
+
+def test_sweep_figures_without_the_input_current_fails():
+    names, data, frames = synthetic_sweep()
+    names = [name if name != "i(vvin)" else "i(vother)" for name in names]
+    with pytest.raises(KeyError):
+        tracking.sweep_figures(names, data, frames)
+
+
+def test_sweep_figures_garbled_input_current_fails():
+    names, data, frames = synthetic_sweep()
+    data = data.copy()
+    data[:, names.index("i(vvin)")] = np.nan
+    with pytest.raises(ValueError):
+        tracking.sweep_figures(names, data, frames)
+
+
+def test_currents_only_around_the_ron_reading():
+    frames = tracking.sweep_frames([(0.2, 3), (1.0, 7)])
+    lines = tracking.ron_current_sources(frames)
+    assert len(lines) == 10
+    found = {}
+    for line in lines:
+        name, plus, minus, wave = line.split(maxsplit=3)
+        values = [float(value) for value in wave.removeprefix("pwl(").rstrip(")").split()]
+        times, currents = np.array(values[0::2]), np.array(values[1::2])
+        assert np.all(np.diff(times) > 0)
+        for frame in frames:
+            for reading in ("ramped", "static", "before_step", "after_step", "hold_end"):
+                assert np.interp(frame[reading], times, currents) == 0.0
+        found[(plus, minus)] = np.interp(frames[1]["ron"], times, currents)
+    # out of each plate by its weight, and the sum into VIN
+    assert found[("xana.bot7", "0")] == pytest.approx(128 * 50e-9)
+    assert found[("xana.botd", "0")] == pytest.approx(50e-9)
+    assert found[("0", "vin")] == pytest.approx(256 * 50e-9)
+    for frame in frames:
+        assert frame["ramped"] < frame["ron_on"] < frame["ron"] < frame["static"] < frame["before_step"]
 
 
 def test_sweep_figures_missing_net_fails():
@@ -134,6 +186,39 @@ def test_dac_weights_missing_bit_fails():
         tracking.dac_weights(rows)
 
 
+def test_dac_weights_average_a_bit_read_twice():
+    rows = bit_rows() + [{"bit": 0, "bit_step": 0.96 * 1.1 / 256}]
+    for ordered in (rows, rows[::-1]):
+        weights, gain = tracking.dac_weights(ordered)
+        assert gain == pytest.approx(0.96 * 256.1 / 256)
+        assert weights[-1] == pytest.approx(1.05 * 256 / 256.1)
+        assert weights[0] == pytest.approx(128 * 256 / 256.1)
+
+
+def test_leakage_table_known_answer():
+    rows = [{"level": 1.2, "leakage": 1.9e-9}, {"level": 0.0, "leakage": -15.7e-9},
+            {"level": 0.05, "leakage": -8e-9}]
+    levels, currents = tracking.leakage_table(rows)
+    assert list(levels) == [0.0, 0.05, 1.2]
+    assert list(currents) == pytest.approx([-15.7e-9, -8e-9, 1.9e-9])
+
+
+@pytest.mark.parametrize("rows", [
+    [{"level": 0.6, "leakage": 1e-9}, {"level": 0.6, "leakage": 2e-9}],
+    [{"level": 0.0, "leakage": 1e-9}, {"level": 0.6, "leakage": np.nan}],
+])
+def test_leakage_table_garbled_fails(rows):
+    with pytest.raises(ValueError):
+        tracking.leakage_table(rows)
+
+
+def test_level_names_stay_apart():
+    names = [tracking.level_name(level) for level, _bit in tracking.SWEEP]
+    assert len(set(names)) == len(names)
+    assert tracking.level_name(0.05) == "50mv"
+    assert tracking.level_name(1.2) == "1200mv"
+
+
 def test_tau_table_repeated_level_fails():
     row = {"level": 0.6, "plate_lags": [0.0] * 9, "tau_source": 3e-9, "tau_top": 1e-9}
     with pytest.raises(ValueError):
@@ -163,10 +248,12 @@ RON_C = 1e-9                    # every segment's Ron x C_i alone
 def rc_ramp_record(extra=None, static_drop=0.02):
     """VIN ramps into each level as in the sweep; each plate follows through Ron_i onto C_i plus
     extra[bit] to ground, so lag_i = Ron_i (C_i + C_extra). Ron_i = RON_C / C_i. Every plate also
-    carries a steady drop, as from the Ron test current, which the lag must leave out."""
+    carries a steady drop that grows with VIN, static_drop (1 + VIN), as from a leakage current,
+    which the lag must leave out. Read against the level the ramp starts from, that drop would add
+    static_drop x 0.05 V / 1.25 V/us = 0.8 ns to every lag."""
     extra = extra or {}
     frames = tracking.sweep_frames([(0.2, 3), (1.0, 7)])
-    times = np.linspace(0, frames[-1]["ramped"] + 200e-9, 400001)
+    times = np.linspace(0, frames[-1]["static"] + 100e-9, 400001)
     vin = np.full_like(times, tracking.ramp_start_level(frames[0]["level"]))
     plates = {bit: np.zeros_like(times) for bit in tracking.BITS}
     lags = {}
@@ -184,14 +271,13 @@ def rc_ramp_record(extra=None, static_drop=0.02):
         vin[inside] = begin + slope * clipped
         for bit in tracking.BITS:
             tau = lags[bit]
-            plates[bit][ahead] = vin[ahead] - static_drop
+            plates[bit][ahead] = vin[ahead] - static_drop * (1 + vin[ahead])
             # first-order response to a ramp: the plate falls behind by slope tau (1 - exp(-t / tau))
-            plates[bit][inside] -= slope * tau * (1 - np.exp(-clipped / tau))
+            behind = slope * tau * (1 - np.exp(-clipped / tau))
             after = times[inside] - start > tracking.RAMP_TIME
-            settle = np.exp(-(times[inside][after] - start - tracking.RAMP_TIME) / tau)
-            plates[bit][np.flatnonzero(inside)[after]] = (vin[inside][after] - static_drop
-                                                          - slope * tau * (1 - np.exp(-tracking.RAMP_TIME / tau)) * settle)
-        previous = frame["ramped"] + 100e-9
+            behind[after] *= np.exp(-(times[inside][after] - start - tracking.RAMP_TIME) / tau)
+            plates[bit][inside] -= behind
+        previous = frame["static"] + 100e-9
     names = ["time", "v(vin)"] + [f"v(xana.{bit})" for bit in tracking.BITS]
     data = np.column_stack([times, vin] + [plates[bit] for bit in tracking.BITS])
     return names, data, frames, lags
