@@ -30,12 +30,23 @@ The plot shows one conversion of level 127 at typical from the dc_levels bench o
 | DVDD | supply | control logic and its buffers, joined to AVDD outside the macro |
 | VSS | ground | |
 | VREF | input | 1.2 V reference, sets full scale |
-| VIN | input | 0 to 1.2 V |
+| VIN | input | 0 to 1.2 V, with the leakage below |
 | CLK | input | 2.4 MHz, duty cycle 40 to 60% |
 | PD | input | power-down, active high, asynchronous |
 | START | input | starts a conversion two clock edges after it is seen high, back to back while held |
 | DATA[7:0] | output | last result, cleared in power-down |
 | READY | output | high for the cycle in which DATA takes a new result |
+
+VIN draws a small current of its own while tracking, and through the source resistance R_s it shifts the held value by R_s·I_in. The table gives the current at each corner and the largest R_s that keeps that shift within 0.5 LSB (2.34 mV).
+
+| VIN leakage while tracking | typical | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| At 0 V | -0.17 | -0.13 | -15.7 | nA |
+| At 1.2 V | 0.17 | 0.36 | 1.86 | nA |
+| Largest magnitude, 0 to 1.2 V | 0.17 | 0.36 | 15.7 | nA |
+| Largest R_s for 0.5 LSB from the leakage | 13 | 6.5 | 0.149 | Mohm |
+
+A positive current flows into the macro. The figures come from the tracking sweep of `signoff sim signoff/lentil_sar.toml sampler --corner CORNER` on commit 7895ede (extracted core, schematic DAC, reset gates and comparator), read 50 ns before SAMPLE falls at ten levels from 0 to 1.2 V. At fast_hot most of the current below 0.4 V comes from the boost charger (see the sampler notes). The leakage is not the only limit on R_s. Each sample also takes the array's charge from VIN, because the plates start every tracking phase at code 128. Through a bare resistor, R_s·C_in must settle within the 1.25 us of tracking, which allows about 55 kohm with C_in = 4.0 pF at slow_cold. Behind a capacitor much larger than the array, that charge averages to a current of f_s·C·(VIN − VREF/2), up to 0.38 uA for the 3.1 pF array at slow_cold, which allows about 6 kohm. These two figures are calculations from the sweep's C_in and unit capacitance, not simulations at those resistances.
 
 ## Characteristics
 

@@ -101,3 +101,24 @@ No size in lsar_phase fixes it, because the driver that should hold the node is 
 | CMP_EN_A through 20 kOhm (test only, not a design) | -0.054 V |
 
 A slower CMP_EN_A edge from the analog top, or wiring that keeps CMP_EN_A and ckc_n away from cmp_en_b, would address the cause. Neither is in lsar_phase or in the sizes of its gate table.
+
+## Input leakage
+
+While tracking, VIN carries a current of its own, and through the source resistance it moves the held value by R_s·I_in. At typical it stays within ±0.18 nA over the input range. At fast_hot it is -15.7 nA at 0 V, crosses zero near 0.19 V and rises to +1.9 nA at 1.2 V (positive into the macro). The model carries the term (see the model notes), and the datasheet lists the current at each corner.
+
+The low end comes from the charger. While tracking at fast_hot BOOT sits 1.63 V above VIN at 0 V, so it stays below AVDD (1.98 V) for VIN up to about 0.4 V. The charger xcharge then has its AVDD terminal up to 0.35 V above its gate and its well, both of which are on BOOT, and it conducts into BOOT. We did not separate the channel current from the forward-biased AVDD diffusion. BOOT rises by 26 mV a microsecond at VIN = 0 V, and C3 passes that charge out of BASE into VIN. Above about 0.4 V the charger is off. The bootstrapped nodes then lose charge through the off pull-downs of the gate line (xgatedn) and of the charger gate (xchgdn), and VIN replaces it through C3. The junctions of the thick segments add about 0.2 nA at 1.2 V.
+
+Currents at fast_hot in nA, each read 50 ns before SAMPLE falls. Positive I_in flows into the macro, and every other column is positive in the direction named:
+
+| VIN | I_in | xcharge, AVDD into BOOT | xgatedn, GATE to VSS | xchgdn, CHG to VSS | nfet segments, into their bulk | pfet segments, out of their well | xbasedn, BASE to VSS |
+|---|---|---|---|---|---|---|---|
+| 0 V | -15.73 | 17.42 | 0.58 | 0.28 | 0.00 | 0.19 | 0.00 |
+| 0.1 V | -3.38 | 4.46 | 0.59 | 0.28 | 0.06 | 0.19 | 0.04 |
+| 0.2 V | 0.28 | 0.64 | 0.61 | 0.29 | 0.07 | 0.18 | 0.05 |
+| 0.4 V | 1.04 | 0.01 | 0.66 | 0.32 | 0.10 | 0.17 | 0.08 |
+| 0.8 V | 1.41 | 0.00 | 0.76 | 0.36 | 0.15 | 0.14 | 0.14 |
+| 1.2 V | 1.87 | -0.01 | 0.86 | 0.41 | 0.21 | 0.11 | 0.21 |
+
+The columns do not add up exactly to I_in. The bootstrapped nodes couple to the rails through their wiring as well as to BASE through C3, so only part of their current reaches VIN. The DAC drivers on the floating plates were not sensed. This was a scratch run, not a bench. We took the tracking sweep deck written by `signoff sim signoff/lentil_sar.toml model --corner fast_hot` on commit 09c79ec (extracted core, schematic DAC, reset gates and comparator), removed the Ron test currents and put a zero-volt source in series with each group of devices in a copy of the extracted netlist. The I_in column agrees within 0.01 nA with what the sampler bench's sweep now reads at the same levels.
+
+On the sampler bench's record at fast_hot the leakage alone gives -104.3 dBc of HD2 (`signoff sim signoff/lentil_sar.toml sampler --corner fast_hot --out build/sampler_fast_hot` on commit 7895ede, model). That is less than the -94.6 dBc of the held record, and the rest comes from the tracking lag once each lag is read with the test currents off (see the model notes). The circuit is unchanged. A charger that cannot conduct while BOOT is below AVDD would remove the low-end part.
