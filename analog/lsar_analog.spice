@@ -10,8 +10,13 @@ xbpd PD VSS VSS DVDD DVDD PD_D sky130_fd_sc_hd__buf_2
 xbstart START VSS VSS DVDD DVDD START_D sky130_fd_sc_hd__buf_2
 
 * LOGIC TO ANALOG BUFFERS
+* CMP_EN enters the phase block through a poly resistor at the block's edge, which gives the
+* buffer's 0.1 ns edge a time constant of about 1 ns with the block's input gates. A fast fall
+* switched off the NMOS of xcmpenb while ckc_n was still coupling into cmp_en_b, and the node
+* dipped to -0.09 V at fast_hot. Now both devices conduct while the node changes hands.
 xbsample SAMPLE_D VSS VSS DVDD DVDD SAMPLE_A sky130_fd_sc_hd__buf_2
-xbcmpen CMP_EN_D VSS VSS DVDD DVDD CMP_EN_A sky130_fd_sc_hd__buf_2
+xbcmpen CMP_EN_D VSS VSS DVDD DVDD CMP_EN_BUF sky130_fd_sc_hd__buf_2
+xrcmpen CMP_EN_BUF CMP_EN_A VSS sky130_fd_pr__res_high_po_0p35 l=149.5 $ 150 kohm, 2.2 ns from 10 to 90 % at fast_hot
 xbsplit SPLIT_D VSS VSS DVDD DVDD SPLIT_A sky130_fd_sc_hd__buf_2
 xbpda PDA_D VSS VSS DVDD DVDD PD_A sky130_fd_sc_hd__buf_2
 xbd7 D7_D VSS VSS DVDD DVDD D7_A sky130_fd_sc_hd__buf_2
@@ -44,7 +49,7 @@ crefnw REFN VSS 4f
 cvcmw VCM VSS 10f
 cclkw CLK_A VSS 5f
 csamplew SAMPLE_A VSS 5f
-ccmpenw CMP_EN_A VSS 5f
+ccmpenw CMP_EN_BUF VSS 5f
 csplitw SPLIT_A VSS 5f
 cpdaw PD_A VSS 8f
 cd7w D7_A VSS 6f

@@ -61,7 +61,6 @@ xcmpenb CMP_EN_A cmp_en_b AVDD VSS lsar_phase_inv
 * their outputs 0.2 V past the rails at fast_hot.
 xpdbcap pd_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF
 xtrackcap track_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcmpencap cmp_en_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsplcap spl_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xckccap ckc_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xphtcap pht_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

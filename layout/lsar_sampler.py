@@ -9,13 +9,13 @@ from switch import switch_cell
 
 # FLOORPLAN
 # The switch group sits over the phase row, its PHS and PHS_B stubs over the row's top ports.
-SWITCH_X = 89.305
+SWITCH_X = 87.15
 ROW_GAP = 0.6               # phase row top to switch bottom
 WIRE = 0.26                 # the phase row's met2 width
 
 # Each stub in the frame of its own cell.
 SWITCH_STUBS = {"PHS": 20.0, "PHS_B": 21.49}
-PHASE_STUBS = {"PHS": 109.285, "PHS_B": 110.815}
+PHASE_STUBS = {"PHS": 107.13, "PHS_B": 108.66}
 STUB_TOP = 1.5              # switch stubs run from its bottom edge to here
 
 # RAILS

@@ -254,7 +254,7 @@ def delay(row, x, a, y, mid, loads=()):
 # SCHEDULE
 # Gates from the left, each with its MIMs (net, side), in the order they sit in the MIM row.
 SCHEDULE = [
-    ("xcmpenb", inverter, dict(a="CMP_EN_A", y="cmp_en_b"), [("cmp_en_b", 3)]),
+    ("xcmpenb", inverter, dict(a="CMP_EN_A", y="cmp_en_b"), []),
     ("xckc", nor3, dict(a="CLK_A", b="cmp_en_b", c="PD_A", y="ckc_n", upper="xckc.upper", lower="xckc.lower",
                         spread=(5.0, 12.5)), [("xckc.upper", 5), ("xckc.lower", 5), ("ckc_n", 3)]),
     ("xckcp", inverter, dict(a="ckc_n", y="ckc_b"), []),
