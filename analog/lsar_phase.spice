@@ -54,16 +54,16 @@ xrestore mid Y AVDD VSS lsar_phase_inv wn=0.6 wp=1.2 ; holds Y within 0.1 V of t
 * INPUTS
 xpdb PD_A pd_b AVDD VSS lsar_phase_inv
 xtrack SAMPLE_A pd_b track_b AVDD VSS lsar_phase_nand2
-xcmpenb CMP_EN_A cmp_en_b AVDD VSS lsar_phase_inv
+xcmpenb CMP_EN_A cmp_en_b AVDD VSS lsar_phase_inv ; CMP_EN_A comes through 150 kohm in the analog top, so cmp_en_b needs no MIM
 
 * INPUT STAGE LOADS
-* The buffer edges couple through the gate overlap of the first stages and took
-* their outputs 0.2 V past the rails at fast_hot.
-xpdbcap pd_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF
-xtrackcap track_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsplcap spl_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xckccap ckc_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xphtcap pht_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* The buffer edges couple through the gate overlap of the first stages. Each figure
+* is the output's worst excursion in the fast_hot stress bench without its MIM.
+xpdbcap pd_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, PD_A edge, -0.11 and 2.08 V without it
+xtrackcap track_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; SAMPLE_A edge, -0.12 and 2.07 V
+xsplcap spl_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; SPLIT_A and PD_A edges, -0.08 and 2.06 V
+xckccap ckc_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; CLK_A edge, -0.10 V
+xphtcap pht_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; track_b edge, -0.04 V, and -0.03 V with it
 
 * GAP CHAIN
 * Tracking starts with PHD falling one stage after SAMPLE_A and PHS rising two
