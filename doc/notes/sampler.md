@@ -14,7 +14,7 @@ The sampling core is lsar_phase, lsar_boost and the nine switch segments in lsar
 
 **Stack node kicked past AVDD.** In the NOR2 that makes SPL, SPLIT_A and PD_A rise together at power-up and whenever PD is asserted during a conversion. Both pfets turned off at once and their gates kicked the floating node between them 0.48 V above AVDD, which put 2.35 V across the output pfet at typical in the converter stress bench. We first tried a minimum keeper from each inner node to the far rail. It held the node there, and a falling input then kicked it 0.33 V below VSS against a pfet well on AVDD. Every inner stack node in lsar_phase now carries a MIM load instead (102 fF in the NOR2, 52 fF in the NOR3 and NANDs). SPLIT_A moved to the output end of its NOR2, so SPL still falls without charging that load.
 
-**First stages kicked by the input buffers.** The buffer edges coupled through the gate overlap of the first L = 0.35 um stages and took their outputs up to 0.22 V past the rails at fast_hot. A 20 fF MIM on each first-stage output (pd_b, track_b, cmp_en_b, spl_n, ckc_n and the PHT gate output) keeps them within 70 mV.
+**First stages kicked by the input buffers.** The buffer edges coupled through the gate overlap of the first L = 0.35 um stages and took their outputs up to 0.22 V past the rails at fast_hot. A 20 fF MIM on each first-stage output (pd_b, track_b, spl_n, ckc_n and the PHT gate output) keeps them within 80 mV. cmp_en_b had one too, until CMP_EN_A was given a slow edge (see the last section).
 
 **PHD kicked by the DAC pre-drivers.** The long-channel pre-driver enables on PHD follow their own stack nodes when the code changes, and they lifted PHD 0.32 V above AVDD at fast_hot. The PHD driver is now 8/16 um with a 206 fF MIM load, and the kick is 75 mV.
 
@@ -41,11 +41,11 @@ The block figures above were taken before the stack loads, the PHD driver and th
 
 | Group | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| lsar_phase | 1.88 V | 1.72 V | 2.07 V |
+| lsar_phase | 1.88 V | 1.72 V | 2.05 V |
 | lsar_boost | 1.85 V | 1.65 V | 2.05 V |
 | Switch segments | 2.02 V | 1.81 V | 2.22 V |
 
-The fast_hot segment figure is the BOTD and BOT0 pfets at tracking start. After PHD falls, the slowly released DAC pull-downs inject charge into the tri-stated LSB plates and take them to -0.17 V before PHS rises, while PHS_B is still at AVDD. The phase gaps in the converter are 2.2 to 2.6 ns at fast_hot and 4.2 to 7.6 ns at slow_cold.
+The fast_hot lsar_phase figure is from the run on 89de51a in the last section (2.07 V at cmp_en_b before it). The fast_hot segment figure is the BOTD and BOT0 pfets at tracking start. After PHD falls, the slowly released DAC pull-downs inject charge into the tri-stated LSB plates and take them to -0.17 V before PHS rises, while PHS_B is still at AVDD. The phase gaps in the converter are 2.2 to 2.6 ns at fast_hot and 4.2 to 7.6 ns at slow_cold.
 
 ## Join while the plates float
 
@@ -82,9 +82,9 @@ Only the sizes in the gate table of the layout changed. Every device stays one f
 
 The worst pair of the whole bench is in the comparator at slow_cold_high (xcomp.x50 before and xcomp.x33 after) and in the DAC pull-up xmpu7 at fast_hot. The comparator extraction and the DAC schematic changed between the before and after runs. With the new sampler extraction placed in the slow_cold_high deck of the run before the change (earlier comparator and DAC), ngspice gives 2.0915 V and the same SPL chain figures within 7 mV, so the 2.1106 V comes from the comparator, not from the SPL chain. With the kept sizes `signoff run signoff/lentil_sar_sampler.toml` ended SIGNOFF PASS (sampler_ron_c 0.50, 1.03 and 0.39 ns at typical, slow_cold and fast_hot), and `signoff sim signoff/lentil_sar.toml dc_levels --corner typical --at level=127` converted 127.
 
-## cmp_en_b at the end of a conversion (open)
+## cmp_en_b at the end of a conversion
 
-cmp_en_b still dips to -0.089 V at fast_hot (6678.2 ns) and -0.080 V at slow_cold_high, which puts 2.069 V and 2.060 V across the xcmpenb PMOS and the middle PMOS of xckc. The dip happens at the CLK_A rise that ends a conversion. CLK_A starts pulling ckc_n down, and ckc_n couples into cmp_en_b through the 0.96 fF wire beside it, so the node is already 16 to 19 mV below VSS while the 0.42 um NMOS of xcmpenb still holds it. About 0.4 ns later CMP_EN_A falls from its buffer within about 80 ps. The NMOS turns off and the node floats during the edge, so its channel charge, the overlaps and the 0.45 fF CMP_EN_A wire take it the rest of the way.
+cmp_en_b dipped to -0.089 V at fast_hot (6678.2 ns) and -0.080 V at slow_cold_high, which put 2.069 V and 2.060 V across the xcmpenb PMOS and the middle PMOS of xckc. The dip happened at the CLK_A rise that ends a conversion. CLK_A starts pulling ckc_n down, and ckc_n couples into cmp_en_b through the 0.96 fF wire beside it, so the node was already 16 to 19 mV below VSS while the 0.42 um NMOS of xcmpenb still held it. About 0.4 ns later CMP_EN_A fell from its buffer within about 50 ps. The NMOS turned off before the PMOS could take over, so the node floated during the edge, and its channel charge, the overlaps and the 0.45 fF CMP_EN_A wire took it the rest of the way. The 20 fF MIM on cmp_en_b only reduced this.
 
 No size in lsar_phase fixes it, because the driver that should hold the node is the one being switched. The runs below were made at fast_hot on a copy of the extracted stress deck, with the devices resized in place.
 
@@ -100,4 +100,30 @@ No size in lsar_phase fixes it, because the driver that should hold the node is 
 | xckc PMOS 0.42 um, xcmpenb PMOS 0.42 um | -0.084 V |
 | CMP_EN_A through 20 kOhm (test only, not a design) | -0.054 V |
 
-A slower CMP_EN_A edge from the analog top, or wiring that keeps CMP_EN_A and ckc_n away from cmp_en_b, would address the cause. Neither is in lsar_phase or in the sizes of its gate table.
+Changing CMP_EN on the falling clock edge instead was rejected without a run, for the reasons in the logic notes. The fix slows the edge where it enters the block. CMP_EN_A now reaches xcmpenb through a 150 kOhm res_high_po_0p35 at the block's edge, placed in the analog top, and the MIM on cmp_en_b is gone. With the xcmpenb gates and the block's own wiring behind it, CMP_EN_A takes 2.2 ns to rise and 2.4 ns to fall from 10 to 90 % at fast_hot, against 0.05 to 0.08 ns before. The PMOS of xcmpenb is on before the NMOS lets go, so the node always has a driver. CMP_EN_A now crosses half supply 1.0 to 1.1 ns after CLK_A and cmp_en_b 1.3 to 1.6 ns after it (0.6 to 0.8 ns before), well inside the high half of the clock.
+
+Figures come from the stress bench at fast_hot (`signoff sim signoff/lentil_sar.toml stress --corner fast_hot --out DIR`, extracted core and comparator, schematic blocks), with node extremes and the worst pair of each group from `ngspice -b run.sp` in a copy of the run folder.
+
+| Version | cmp_en_b | xcmpenb | xckc on cmp_en_b | xbcmpen |
+|---|---|---|---|---|
+| 20 fF MIM, buffer straight to the block (09c79ec) | -0.089 / 2.041 V | 2.069 V | 2.069 V | 2.031 V |
+| 100 kOhm at the buffer, 5 fF wire behind it, no MIM (09c79ec with the change, not committed) | -0.029 / 2.014 V | 2.021 V | 2.016 V | 2.056 V |
+| 150 kOhm at the block's edge, wire before it, no MIM (89de51a) | -0.030 / 2.015 V | 2.035 V | 2.016 V | 2.035 V |
+
+With the resistor at the buffer, the buffer drove nothing but the resistor, and its output overshot to 2.056 V, as the unloaded xbcmpn buffer already does. With the resistor at the block's edge the wire loads the buffer again. The price is that CMP_EN_A is held through 150 kOhm, so the CLK_A edges couple it up to 41 mV past AVDD and 47 mV below VSS, which sets the 2.035 V on xcmpenb. The whole bench still peaks at 2.088 V in the DAC pull-up xmpu7, and the worst device with a node inside lsar_phase is now the xtrack PMOS at the sampling edge, 2.055 V. CKC gives the same 16 pulses of 206.6 to 206.7 ns in both versions, and outside them it never rises above 3 mV, at PD entry included.
+
+At slow_cold_high (`signoff sim scripts/crossings.toml stress --corner slow_cold_high` on 0646986) cmp_en_b stays within -0.024 and 2.016 V and xcmpenb sees 2.027 V. The xbcmpen output reaches 2.054 V there, within the spread of the other buffer outputs at that crossing (xbpd 2.067 V, xbsplit 2.058 V). The bench's worst device is in the comparator, 2.083 V.
+
+The other first-stage MIMs stay, because their buffer edges are unchanged. Each was removed in turn from the extracted netlist of the 89de51a run folder, and the deck rerun with ngspice at fast_hot:
+
+| MIM | Edge | Node with it | Node without it | Worst device on the node, with / without |
+|---|---|---|---|---|
+| xpdbcap | PD_A | -0.051 / 2.025 V | -0.112 / 2.078 V | 2.055 / 2.092 V |
+| xtrackcap | SAMPLE_A | -0.075 / 2.033 V | -0.121 / 2.072 V | 2.055 / 2.101 V |
+| xsplcap | SPLIT_A, PD_A | -0.063 / 2.029 V | -0.083 / 2.065 V | 2.045 / 2.068 V |
+| xckccap | CLK_A | -0.048 / 1.988 V | -0.101 / 1.995 V | 2.028 / 2.081 V |
+| xphtcap | track_b | -0.035 / 2.012 V | -0.041 / 2.019 V | 2.055 / 2.055 V |
+
+xphtcap moves its node by only 7 mV. We kept it because removing it would also speed up the PHT fall, which is the sampling instant, and shift the PHS and PHS_B ports of the drawn row again.
+
+Without the cmp_en_b MIM the phase row is 2.155 um shorter, and the switch group moved left with it so that its PHS and PHS_B stubs stay over the row's ports. `signoff run signoff/lentil_sar_sampler.toml` on 0646986 ended SIGNOFF PASS (DRC clean in Magic and KLayout, LVS 129 devices and 24 ports, sampler_ron_c 0.39 to 1.03 ns).
