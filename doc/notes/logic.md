@@ -30,9 +30,9 @@ The comparator clock is CKC = NOR(CLK_A, cmp_en_b, PD_A), so the comparator fire
 |---|---|---|
 | start of cycle 3 | rises about 1.1 ns after CLK_A (fast_hot), done within 5 ns | CLK_A, high for at least 166 ns |
 | start of cycle 11 | falls about 1.0 ns after CLK_A | CLK_A |
-| PD entry | falls with the asynchronous reset, about 1 ns after PD_A through the resistor | PD_A, which reaches the NOR first |
+| PD entry | falls with the asynchronous reset, behind PD_A, which has no resistor | PD_A, which reaches the NOR first |
 | PD release | stays low until cycle 3 of the first conversion | cmp_en_b |
 
-A PD that arrives in the low half of a decision cycle still cuts that CKC pulse short. That is the reset's doing, not CMP_EN's, and the result is discarded. In the stress bench at fast_hot CKC gives the same 16 pulses of 206.6 to 206.7 ns before and after the resistor, and never rises above 3 mV outside them. The 100 ns output settling bound in flow/constraint.sdc covers the slower edge many times over.
+A PD that arrives in the low half of a decision cycle still cuts that CKC pulse short. That is the reset's doing, not CMP_EN's, and the result is discarded. In the stress bench at fast_hot CKC gives the same 16 pulses of 206.6 to 206.7 ns before and after the resistor, and never rises above 3 mV outside them. Its PD entry comes while CMP_EN is already low, so a PD during a decision window has not been simulated since the change. The 100 ns output settling bound in flow/constraint.sdc covers the slower edge many times over.
 
 Moving CMP_EN to the falling clock edge was considered and rejected without a simulation. That edge starts a low half, so both changes would land at the start of one. At the end of the window CLK_A falls straight from its buffer, while the CMP_EN fall comes through the logic's flop and buffer, so CLK_A wins the race at xckc and ckc_n starts to rise before cmp_en_b stops it. At the start of the window the first CKC pulse would begin late. It would also break the rule above, since CMP_EN would still be high at the start of the low half of cycle 11.
