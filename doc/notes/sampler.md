@@ -126,4 +126,4 @@ The other first-stage MIMs stay, because their buffer edges are unchanged. Each 
 
 xphtcap moves its node by only 7 mV. We kept it because removing it would also speed up the PHT fall, which is the sampling instant, and shift the PHS and PHS_B ports of the drawn row again.
 
-Without the cmp_en_b MIM the phase row is 2.155 um shorter, and the switch group moved left with it so that its PHS and PHS_B stubs stay over the row's ports. `signoff run signoff/lentil_sar_sampler.toml` on 0646986 ended SIGNOFF PASS (DRC clean in Magic and KLayout, LVS 129 devices and 24 ports, sampler_ron_c 0.39 to 1.03 ns).
+Without the cmp_en_b MIM the phase row is 2.155 um shorter, and the switch group moved left with it so that its PHS and PHS_B stubs stay over the row's ports. `signoff run signoff/lentil_sar_sampler.toml` on 0bf1e6f, whose layout and netlists are those of 0646986, ended SIGNOFF PASS (DRC clean in Magic and KLayout, LVS 129 devices and 24 ports, sampler_ron_c 0.39 to 1.03 ns).
