@@ -49,7 +49,7 @@ xload mid VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 102 fF
 xrestore mid Y AVDD VSS lsar_phase_inv wn=0.6 wp=1.2 ; holds Y within 0.1 V of the rails against the NOR kick
 .ends lsar_phase_delay
 
-.subckt lsar_phase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS
+.subckt lsar_phase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A GATE_LOW PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS
 
 * INPUTS
 xpdb PD_A pd_b AVDD VSS lsar_phase_inv
@@ -92,7 +92,11 @@ xphsbcap PHS_B VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, the Miller bump o
 * The pre-driver enables on PHD kick it when the code changes, because their
 * long channels follow the pre-driver nodes. A wide driver and a MIM load hold
 * the kick near 75 mV at fast_hot.
-xphdp late1_b late2_b phd_p AVDD VSS lsar_phase_nand2 wn=4 wp=4
+* PHD rises only once GATE_LOW reports the gate line below the segments'
+* threshold, so the drivers never take a plate that the switch still holds.
+* GATE_LOW sits at the VSS end. At the output end its NMOS took the stack node up
+* with phd_p at tracking start and kicked GATE_LOW to 2.25 V at fast_hot.
+xphdp late1_b GATE_LOW phd_p AVDD VSS lsar_phase_nand2 wn=4 wp=4
 * PHD falls through a narrow NMOS, because a fast fall coupled the MSB pull-up
 * gate 0.15 V below VSS through its wide PHD-gated PMOS. PHD_B carries the same
 * kind of load as PHD, so it gets the same kind of MIM with a wider driver.

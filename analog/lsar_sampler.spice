@@ -1,8 +1,8 @@
 .subckt lsar_sampler VIN CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD
 + PHT PHT_B PHD PHD_B CKC SPL SPL_B AVDD VSS
 
-xphase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS lsar_phase
-xboost VIN PHS PHS_B GATE AVDD VSS lsar_boost
+xphase CLK_A SAMPLE_A CMP_EN_A SPLIT_A PD_A GATE_LOW PHT PHT_B PHS PHS_B PHD PHD_B CKC SPL SPL_B AVDD VSS lsar_phase
+xboost VIN PHS PHS_B GATE GATE_LOW AVDD VSS lsar_boost
 
 * THICK SEGMENTS
 * Unit finger 0.625/0.5, 32 down to 1 finger for bits 7 to 2, so Ron scales with

@@ -5,7 +5,7 @@ import gdstk
 
 import devices as d
 from phase import phase_cell
-from switch import switch_cell
+from switch import UPPER, switch_cell
 
 # FLOORPLAN
 # The switch group sits over the phase row, its PHS and PHS_B stubs over the row's top ports.
@@ -21,7 +21,7 @@ STUB_TOP = 1.5              # switch stubs run from its bottom edge to here
 # RAILS
 # Both rails of each cell, as (bottom, top) in the cell's own frame.
 PHASE_RAILS = {"VSS": (0.0, 0.6), "AVDD": (7.36, 7.96)}
-SWITCH_RAILS = {"VSS": (0.0, 0.8), "AVDD": (52.115, 52.915)}
+SWITCH_RAILS = {"VSS": (0.0, 0.8), "AVDD": (52.915, 53.715)}
 
 # The trunks run just right of the phase row, clear of its met3 plane and MIMs.
 TRUNK = 0.6
@@ -45,6 +45,12 @@ def sampler_cell(lib):
         if abs(stub - x) > 0.2 - WIRE / 2:
             raise SystemExit(f"{net}: switch stub at {stub:.3f} misses the phase port at {x:.3f}")
         d.rect(cell, "met2", x - WIRE / 2, phase_height, x + WIRE / 2, switch_y + STUB_TOP / 2)
+
+    # GATE_LOW from the switch's right edge across to the phase row's top port
+    port = next(label.origin[0] for label in phase.labels if label.text == "GATE_LOW")
+    y = switch_y + UPPER[3]
+    d.rect(cell, "met2", switch_right - 0.3, y - WIRE / 2, port + WIRE / 2, y + WIRE / 2)
+    d.rect(cell, "met2", port - WIRE / 2, phase_height - 0.3, port + WIRE / 2, y + WIRE / 2)
 
     # supply trunks
     avdd_x = d.snap(phase_width + TRUNK_CLEAR + TRUNK / 2)

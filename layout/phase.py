@@ -58,7 +58,7 @@ BOTTOM_PORTS = {"CMP_EN_A": ("xcmpenb", "a"), "CLK_A": ("xckc", "a"), "CKC": ("x
                 "SPLIT_A": ("xspl", "b"), "SPL": ("xspld", "y"), "SPL_B": ("xsplb", "y"),
                 "PD_A": ("xpdb", "a"), "SAMPLE_A": ("xtrack", "a"), "PHT": ("xphtd", "y"),
                 "PHT_B": ("xphtb", "y"), "PHD": ("xphdd", "y"), "PHD_B": ("xphdb", "y")}
-TOP_PORTS = {"PHS": ("xphsd", "y"), "PHS_B": ("xphsb", "y")}
+TOP_PORTS = {"PHS": ("xphsd", "y"), "PHS_B": ("xphsb", "y"), "GATE_LOW": ("xphdp", "b")}
 
 
 def centre(box):
@@ -279,7 +279,7 @@ SCHEDULE = [
     ("xphsp", inverter, dict(a="phs_n", y="phs_p"), []),
     ("xphsd", inverter, dict(a="phs_p", y="PHS", wn=1, wp=2), []),
     ("xphsb", inverter, dict(a="PHS", y="PHS_B", wn=1.5, wp=3), [("PHS_B", 5)]),
-    ("xphdp", nand2, dict(a="late1_b", b="late2_b", y="phd_p", mid="xphdp.mid", wn=4, wp=4), [("xphdp.mid", 5)]),
+    ("xphdp", nand2, dict(a="late1_b", b="GATE_LOW", y="phd_p", mid="xphdp.mid", wn=4, wp=4), [("xphdp.mid", 5)]),
     ("xphdd", inverter, dict(a="phd_p", y="PHD", wn=2, wp=16), [("PHD", 10)]),
     ("xphdb", inverter, dict(a="PHD", y="PHD_B", wn=3, wp=6), [("PHD_B", 7)]),
 ]
@@ -289,7 +289,7 @@ def place(row):
     """Gates left to right; a gate with MIMs moves right until its first node sits inside its first MIM.
 
     Each gate is drawn once at x = 0 in a scratch cell to find its pins before it is placed."""
-    crossing = {gate for gate, _ in TOP_PORTS.values()}
+    crossing = {gate: role for gate, role in TOP_PORTS.values()}
     gate_x, cap_x = X_START, X_START
     pins, caps = {}, []
     for name, draw, args, mims in SCHEDULE:
@@ -299,12 +299,12 @@ def place(row):
         if mims:
             x = max(x, cap_x + FIRST_NODE - trial_anchors[mims[0][0]])
         if name in crossing and caps:
-            x = max(x, caps[-1][1] + caps[-1][2] + LINE_CLEAR + WIRE / 2 - trial_pins["y"])
+            x = max(x, caps[-1][1] + caps[-1][2] + LINE_CLEAR + WIRE / 2 - trial_pins[crossing[name]])
         x = d.snap(x)
         right, gate_pins, anchors = draw(row, x, loads=loads, **args)
         pins[name] = gate_pins
         if name in crossing:
-            row.lines.append(gate_pins["y"])
+            row.lines.append(gate_pins[crossing[name]])
         for net, side in mims:
             x0 = max(cap_x, anchors[net] - side / 2)
             if row.lines:

@@ -27,7 +27,7 @@ VSS_TRUNK = (0.0, 0.6)
 VIN_TRUNK = (0.9, 2.1)
 X_LEFT = 2.5
 
-SWITCH_Y = 29.8             # first segment row
+SWITCH_Y = 30.6             # first segment row, its LV well 2 um over the HV wells below
 LOWER_Y = 20.8              # boost devices above C3, gates below
 UPPER_Y = 26.6              # boost devices below the segments, gates above
 TRACK = 0.32
@@ -35,7 +35,7 @@ LOWER = [22.4, 22.9, 23.4, 23.9]       # tracks for the lower devices
 UPPER = [24.6, 25.1, 25.6, 26.1]       # and for the upper ones
 PHSB_LINE, GATE_LINE = 28.76, 29.26
 BOOST_CAP = (1.2, 1.4)      # capm corner of C3
-HOLD_CAP = (3.0, 37.6)      # capm corner of xholdc
+HOLD_CAP = (3.0, SWITCH_Y + 7.8)      # capm corner of xholdc
 PIN_Y = 1.5                 # PHS and PHS_B leave met3 here for the bottom edge
 
 
@@ -201,8 +201,10 @@ def lower_devices(cell):
 
 
 def upper_devices(cell):
-    """Pull-downs, BASE switch and the HOLD gate under the segments, gates above, strips down to the upper tracks."""
+    """Pull-downs, BASE switch, the HOLD gate and the GATE_LOW detector under the segments, gates above, strips down to
+    the upper tracks."""
     vss, vin, hold, base = UPPER
+    low = UPPER[3]
     avdd = UPPER[0]
     top = UPPER_Y + 1.0
 
@@ -212,19 +214,21 @@ def upper_devices(cell):
     tap = d.substrate_tap(cell, X_LEFT, UPPER_Y, X_LEFT + d.TAP_WIDTH, top, thick=True)
     basebn = thick_n(1.0, 2, X_LEFT + d.TAP_WIDTH + 0.41)
     holdgn = thick_n(0.42, 1, basebn.diff[2] + 0.4)
-    gatedn = thick_n(1.0, 2, holdgn.diff[2] + 0.4)
+    lowdn = thick_n(1.0, 2, holdgn.diff[2] + 0.4)
+    gatedn = thick_n(0.42, 1, lowdn.diff[2] + 0.4)
     chgdn = thick_n(0.84, 1, gatedn.diff[2] + 0.4)
-    nfets = [basebn.diff, holdgn.diff, gatedn.diff, chgdn.diff]
+    nfets = [basebn.diff, holdgn.diff, lowdn.diff, gatedn.diff, chgdn.diff]
     cover(cell, "nsdm", nfets, d.IMPLANT)
     cover(cell, "hvntm", nfets, d.HVNTM)
 
-    # HOLD gate pfets in an AVDD well of their own
+    # HOLD gate and GATE_LOW pull-up in an AVDD well of their own
     well_x = chgdn.diff[2] + 0.34
     holdgp = d.mos(cell, THICK_P, 0.84, 0.5, 1, well_x + d.NWELL_HV, top - 0.84, well=False)
     holdup = d.mos(cell, THICK_P, 1.0, 0.5, 1, holdgp.diff[2] + 0.4, top - 1.0, well=False)
-    avdd_tap, _ = d.well_tap(cell, holdup.diff[2] + 0.4, UPPER_Y, holdup.diff[2] + 0.4 + d.TAP_WIDTH, top, thick=True, well=False)
+    lowup = d.mos(cell, THICK_P, 1.0, 0.5, 1, holdup.diff[2] + 0.4, top - 1.0, well=False)
+    avdd_tap, _ = d.well_tap(cell, lowup.diff[2] + 0.4, UPPER_Y, lowup.diff[2] + 0.4 + d.TAP_WIDTH, top, thick=True, well=False)
     well = d.rect(cell, "nwell", well_x, UPPER_Y - d.NWELL_HV, avdd_tap[2] + 0.03 + d.NWELL_HV, holdup.poly[3] + d.NWELL_HV)
-    cover(cell, "psdm", [holdgp.diff, holdup.diff], d.IMPLANT)
+    cover(cell, "psdm", [holdgp.diff, holdup.diff, lowup.diff], d.IMPLANT)
     d.rect(cell, "hvi", X_LEFT - d.HVI, well[1], well[2], well[3])
 
     # strips to the tracks
@@ -234,14 +238,17 @@ def upper_devices(cell):
     drop(cell, basebn.drains[0], base)
     drop(cell, holdgn.sources[0], vss)
     drop(cell, holdgn.drains[0], hold)
-    for strip in gatedn.sources + chgdn.sources:
+    for strip in lowdn.sources + gatedn.sources + chgdn.sources:
         drop(cell, strip, vss)
+    drop(cell, lowdn.drains[0], low)
     gate_stack = centre(gatedn.drains[0])
     drop(cell, gatedn.drains[0], UPPER[1], "met3")
     chg_stack = centre(chgdn.drains[0])
     drop(cell, chgdn.drains[0], UPPER[1], "met3")
     drop(cell, holdgp.sources[0], hold)
     drop(cell, holdup.drains[0], avdd)
+    drop(cell, lowup.sources[0], avdd)
+    drop(cell, lowup.drains[0], low)
     drop(cell, avdd_tap, avdd)
     mid = UPPER_Y - 0.3
     d.rect(cell, "met1", holdgp.drains[0][0], mid - 0.115, holdup.sources[0][2], mid + 0.115)
@@ -249,7 +256,7 @@ def upper_devices(cell):
         d.rect(cell, "met1", strip[0], mid - 0.115, strip[2], strip[3])
 
     # gate straps and their risers to the gate lines
-    gate_strap = d.rect(cell, "met1", basebn.gate[0], basebn.gate[1], holdgn.gate[2], basebn.gate[3])
+    gate_strap = d.rect(cell, "met1", basebn.gate[0], basebn.gate[1], lowdn.gate[2], basebn.gate[3])
     d.rect(cell, "met1", gatedn.gate[0], gatedn.gate[1], chgdn.gate[2], gatedn.gate[3])
     risers = [(gate_strap[0], GATE_LINE), (gatedn.diff[2] + 0.08, PHSB_LINE), (holdgp.gate[0], GATE_LINE)]
     for x, line in risers:
@@ -261,8 +268,10 @@ def upper_devices(cell):
     track(cell, vin, centre(VIN_TRUNK) - 0.2, basebn.sources[-1][2])
     track(cell, hold, X_LEFT - 0.04, holdgp.sources[0][2])
     track(cell, base, centre(basebn.drains[0]) - 0.4, basebn.drains[0][2])
+    track(cell, low, centre(lowdn.drains[0]) - 0.2, lowup.drains[0][2])
     return {"gate_stack": gate_stack, "chg_stack": chg_stack, "avdd": holdup.drains[0][0], "gate_line": risers[0][0],
-            "phsb_line": risers[1][0], "phs": holdup.gate}
+            "phsb_line": risers[1][0], "phs": (holdup.gate[0], holdup.gate[1], lowup.gate[2], holdup.gate[3]),
+            "low_end": lowup.drains[0][2]}
 
 
 def switch_cell(lib):
@@ -332,6 +341,10 @@ def switch_cell(lib):
     for y, x0 in ((UPPER[0], up["avdd"]), (LOWER[0], low["avdd"])):
         track(cell, y, x0, x_avdd + 0.3)
         d.via_stack(cell, x_avdd, y, "met2", "met3")
+
+    # GATE_LOW out at the right edge, for the phase row's driver enable
+    track(cell, UPPER[3], up["low_end"] - 0.2, x_edge)
+    d.label(cell, "met2", "GATE_LOW", x_edge - 0.2, UPPER[3])
 
     # CHG and HOLD between the track rows
     wire3(cell, up["chg_stack"], LOWER[2], UPPER[1])
