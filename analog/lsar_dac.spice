@@ -294,15 +294,14 @@ XCBD BOTD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB0 BOT0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB1 BOT1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCB2 BOT2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* At the hold edge the turning-off thick segments put their channel charge on
-* every plate and on TOP together, which float until PHD rises. With VIN at 0 V
-* the plates went to -0.16 V at fast_hot and the pull-ups saw 2.16 V. About
-* 135 fF on each upper plate takes the dip to -0.09 V.
-XCB3 BOT3 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCB4 BOT4 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCB5 BOT5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCB6 BOT6 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCB7 BOT7 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* About 135 fF on bits 4 to 7. They were added for the dip at the hold edge, which the
+* sampling core now keeps near -0.03 V, and stay for the plates that float at tracking
+* start or are held while TOP moves. The figure is the worst DAC device without the MIM.
+* Bit 3 needs none (2.045 V without it at fast_hot).
+XCB4 BOT4 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.051 V on the bit 4 stack at tracking start, fast_hot, with bit 3 bare
+XCB5 BOT5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.074 V on the MSB pull-up in the bit 5 decision, ss -40C 1.98 V
+XCB6 BOT6 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.055 V on the bit 6 pull-up in the bit 5 decision, ss -40C 1.98 V
+XCB7 BOT7 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.050 V on the MSB pull-up in the bit 5 decision, ss -40C 1.98 V
 
 * BIT DRIVERS
 * NAND drives the pull-up gate and NOR the pull-down gate. Only the MSB pull-up moves at PHD rise.
