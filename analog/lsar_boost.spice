@@ -13,7 +13,7 @@ xchgdn CHG PHS_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0
 
 * GATE LINE
 xgateup GATE PHS_B BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; charges about 85 fF of gate line within 1 ns
-* The gate line falls over about 4 ns at fast_hot, so that most of the segments'
+* The gate line falls over about 5 ns at fast_hot, so that most of the segments'
 * channel charge returns to VIN while they still conduct. A 2 um pull-down left
 * the floating plates at -0.088 V with VIN at 0 V.
 xgatedn GATE PHS_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -7,7 +7,7 @@ xboost VIN PHS PHS_B GATE GATE_LOW AVDD VSS lsar_boost
 * THICK SEGMENTS
 * Unit finger 0.625/0.5, 32 down to 1 finger for bits 7 to 2, so Ron scales with
 * the capacitor weight. Bits 1, 0 and the dummy keep one whole finger. Ron*C at
-* most 1.03 ns at slow_cold on the extracted layout. The MSB keeps its 20 um
+* most 1.09 ns at slow_cold on the extracted layout. The MSB keeps its 20 um
 * because the margin under 2 ns also keeps the Ron swing over the input small.
 xn7 BOT7 GATE VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn6 BOT6 GATE VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -58,6 +58,21 @@ The L = 1.2 um pull-downs of bits 3 to 0 and the dummy gave about half of their 
 
 The stress bench was meant to convert 0 V and then full scale, but its first sample was taken after VIN had already jumped, so every conversion it ran sampled 1.2 V. Once the jump was moved after the first sample, the pull-ups of bits 7 to 3 saw 2.16 V at fast_hot. After the reset gate opens, the thick segments turn off and put their channel charge on every plate and on TOP together, which all float until PHD rises about 2 ns later. With VIN at 0 V the plates went to -0.16 V. A MIM of about 135 fF (8 x 8 um) from each of BOT3 to BOT7 to VSS takes the dip to -0.09 V in a scratch run of the same deck. Slowing the gate line's fall would send more of the charge back to VIN, but it also delays the moment the switch is off against PHD, so the ballast was chosen. The plates' extra load does not enter the conversion.
 
+The sampling core now slows the gate line and holds PHD until the gate line is low (see the sampler notes), and the dip is -0.034 V at fast_hot. We then removed each of the five MIMs in turn from copies of the extracted fast_hot and ss, -40 C, 1.98 V stress decks of commit 52cc759 and reran them in ngspice. Every one of them also holds a plate at tracking start or in a decision, so the MIM on BOT3 is the only one to go. The table gives the worst DAC device in each run. With all five in place it is 2.035 V at fast_hot and 2.046 V at ss, -40 C, 1.98 V.
+
+| MIM removed | fast_hot | ss -40 C 1.98 V |
+|---|---|---|
+| BOT3 | 2.045 V (XMPS3, tracking start) | 2.046 V |
+| BOT4 | 2.050 V (XMPS4, tracking start) | 2.042 V |
+| BOT3 and BOT4 | 2.051 V (XMPS4), comparator 2.086 V at ss | 2.043 V |
+| BOT5 | 2.054 V (XMPU5, tracking start) | 2.074 V (XMPU7, bit 5 decision) |
+| BOT6 | 2.049 V (XMPU6, tracking start) | 2.055 V (XMPU6, bit 5 decision) |
+| BOT7 | 2.043 V | 2.050 V (XMPU7, bit 5 decision) |
+| BOT3 and BOT7 | 2.053 V (XMPS3) | 2.052 V (XMPS3, MSB decision) |
+| all five | 2.073 V, comparator 2.106 V at the code return | 2.086 V, comparator 2.156 V at the code return |
+
+Without the upper MIMs the plates fall faster when the code returns to 128, and TOP's faster fall put up to 2.156 V on the comparator. With the BOT3 MIM removed the stress bench reads 2.0688 V at fast_hot (set by cmp_en_b in the phase block) and 2.0834 V at ss, -40 C, 1.98 V (the comparator), as before.
+
 ## BOT5 below VSS in the MSB decision at high supply
 
 At ss, -40 C and AVDD 1.98 V the stress bench read 2.114 V across the bit 5 pull-up and pull-down (`signoff sim scripts/crossings.toml stress --corner slow_cold_high`). In the MSB decision of the 0 V conversion the code steps from 128 to 64, so BOT7 falls and BOT6 rises while bits 5 to 0 are held at VSS. The MSB pull-down has AVDD on its gate. At ss, -40 C it sinks 0.41 mA at 1.98 V against 0.26 mA at 1.62 V, while the bit 6 pull-up has only VREF across its gate and sources at most 0.15 mA at either supply. DN7 and UP6 switched within 0.05 ns of each other, but BOT7 had fallen to 0.34 V when BOT6 had only reached 0.04 V. TOP fell from 1.42 V to 0.99 V in about 3 ns, 0.2 V past its final 1.19 V, and every plate held by a pull-down followed it. BOT5 is the largest of these plates, and its 0.42 / 0.3 um pull-down (3 kohm) could not hold it against 323 fF of coupling with only the 135 fF ballast beside it. BOT5 reached -0.134 V, BOT4 -0.113 V and BOT3 -0.088 V. At AVDD = 1.62 V a plate would have to fall 0.48 V below VSS to reach the limit, so only the high-supply crossings come close.

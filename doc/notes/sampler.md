@@ -82,6 +82,59 @@ Only the sizes in the gate table of the layout changed. Every device stays one f
 
 The worst pair of the whole bench is in the comparator at slow_cold_high (xcomp.x50 before and xcomp.x33 after) and in the DAC pull-up xmpu7 at fast_hot. The comparator extraction and the DAC schematic changed between the before and after runs. With the new sampler extraction placed in the slow_cold_high deck of the run before the change (earlier comparator and DAC), ngspice gives 2.0915 V and the same SPL chain figures within 7 mV, so the 2.1106 V comes from the comparator, not from the SPL chain. With the kept sizes `signoff run signoff/lentil_sar_sampler.toml` ended SIGNOFF PASS (sampler_ron_c 0.50, 1.03 and 0.39 ns at typical, slow_cold and fast_hot), and `signoff sim signoff/lentil_sar.toml dc_levels --corner typical --at level=127` converted 127.
 
+## Hold edge: gate line fall and driver enable
+
+At the hold edge the plates float between PHT falling and the drivers taking them. In the stress bench at fast_hot the gate line fell from 1.64 V to 0 V in 1.2 ns through the 2 um pull-down. The thick segments' channel charge came out faster than the bench's 1 kohm could return it, so VIN and the plates fell together to -0.058 V. Once the segments were off, VIN recovered, but the plates kept the charge that arrived after turn-off and reached -0.088 V (BOT7) before PHD let the drivers act. The MSB pull-up then saw 2.087 V and the BOT7 pfet segment 2.068 V.
+
+The fix has two parts.
+
+- The gate line falls through a 0.42 um pull-down, over about 4.8 ns at fast_hot (to 0.1 V). The segments stay on while most of their charge goes back to VIN, which dips to only -0.017 V.
+- PHD rises only when the gate line is low. A ratioed NOR in lsar_boost (xlowdn, 2/0.5 um thick NMOS on GATE, and xlowup, 1/0.5 um thick PMOS on PHS) makes GATE_LOW, which replaces late2_b in the PHD NAND. It sits at the VSS end of the stack. At the output end its NMOS carried the stack node up with phd_p at tracking start and kicked GATE_LOW to 2.25 V at fast_hot. PHD still falls with late1_b at tracking start.
+
+We did not use HOLD for the driver enable, although it is the same NOR of PHS and GATE. Its pull-up is a thick PMOS on GATE, which only conducts once GATE is below AVDD minus a thick PMOS threshold, and it must stay small because its channel couples GATE's rise into HOLD. At slow_cold HOLD crossed AVDD/2 9.9 ns after PHS fell even with the 2 um pull-down, which already leaves no room under the 10 ns gap rule. In the ratioed gate the thick NMOS sets the trip point, close to the segments' own threshold at VIN = 0 V, so it tracks the corner. Both devices conduct only while the gate line falls, for about 2 to 6 ns in each sample.
+
+### Attempts
+
+We first explored in ngspice on a copy of the fast_hot stress deck of commit 09c79ec, with the extracted core edited in place (the PHD NAND's late2_b devices moved to HOLD or to a detector added as two devices and an 8 fF wire, and the gate pull-down resized). The slow_cold runs edit the slow_cold deck in the same way.
+
+| Run | Gate pull-down | PHD from | BOT7 lowest | xmpu7 | PHS to PHD, fast_hot | PHS to PHD, slow_cold (0 V, full scale) |
+|---|---|---|---|---|---|---|
+| as drawn | 2 um | late2_b | -0.088 V | 2.087 V | 2.26 ns | 4.42, 4.41 ns |
+| A | 2 um | HOLD | -0.087 V | 2.084 V | 4.73 ns | not run |
+| B | 1 um | HOLD | -0.073 V | 2.069 V | 5.36 ns | not run |
+| C | 0.42 um | HOLD | -0.053 V | 2.049 V | 6.80 ns | 17.78 ns, PHD not up within 25 ns |
+| D | 0.42 um | detector 2/1 um | -0.033 V | 2.027 V | 3.21 ns | 5.65, 8.77 ns |
+| E | 0.42 um | detector 4/1 um | -0.036 V | 2.028 V | 3.59 ns | 6.06, 9.24 ns |
+| F | 1 um | detector 2/1 um | -0.067 V | 2.060 V | 2.41 ns | not run |
+| G | 0.6 um | detector 3/1 um | -0.048 V | 2.040 V | 3.00 ns | not run |
+
+With the detector the drivers take the plates while the gate line is still falling, so the coupling of its last few hundred mV lands on driven plates. That is why D beats C at the same pull-down. A wider detector NMOS (E) trips lower but used 9.24 ns of the 10 ns at slow_cold. D was drawn. The gate line is then at 0.58 V at fast_hot and 0.49 V at slow_cold when PHD crosses AVDD/2 in the 0 V conversion, below the thick NMOS threshold of 0.69 and 0.97 V (gm/ID tables).
+
+### Drawn design
+
+The figures below come from the extracted core (capacitance only) with the schematic DAC, reset gates and reservoir and the extracted comparator. The bench rows come from `signoff sim signoff/lentil_sar.toml stress --corner X` and `signoff sim scripts/crossings.toml stress --corner slow_cold_high` on commit 0e84252. Node figures come from an ngspice rerun of each run's deck with the waveforms kept.
+
+| Figure | before (09c79ec) | after (0e84252) |
+|---|---|---|
+| BOT7 lowest at the 0 V hold edge, fast_hot | -0.088 V | -0.034 V |
+| xmpu7, fast_hot | 2.087 V | 2.031 V |
+| BOT7 pfet segment at the hold edge, fast_hot | 2.068 V | 2.019 V |
+| max_thin_oxide_v, fast_hot | 2.0874 V (xmpu7) | 2.0688 V (cmp_en_b, see below) |
+| max_thin_oxide_v, typical | 1.894 V (CI run on 551343e) | 1.8823 V (comparator) |
+| max_thin_oxide_v, slow_cold | 1.8104 V | 1.7766 V (clock buffer) |
+| max_thin_oxide_v, ss -40 C 1.98 V | 2.0834 V (crossing run on 551343e) | 2.0834 V (comparator) |
+| PHT to PHS, fast_hot and slow_cold | 2.90, 5.19 ns | 2.88, 5.16 ns |
+| PHS to PHD, fast_hot (0 V, full scale) | 2.26, 2.26 ns | 3.27, 4.83 ns |
+| PHS to PHD, slow_cold (0 V, full scale) | 4.42, 4.41 ns | 5.75, 8.94 ns |
+| PHD falling to PHS rising, fast_hot and slow_cold | 2.77, 8.62 ns | 2.20, 7.38 ns |
+| driver gate spread at PHD rise, fast_hot and slow_cold | 0.05, 0.20 ns | 0.05, 0.20 ns |
+
+The PHS to PHD gap grows with the input because the gate line starts higher, and the full-scale conversion at slow_cold is the longest at 8.94 ns. PHS now rises 0.6 ns earlier at tracking start, because late2_b no longer carries the PHD NAND. At the hold edge the MSB pull-up and the pull-downs still switch within 0.05 ns of each other at fast_hot (0.20 ns at slow_cold, with xmpu7 0.17 ns ahead). `signoff sim signoff/lentil_sar.toml dc_levels --corner fast_hot --at level=3` converted code 3 (0 LSB). `signoff sim signoff/lentil_sar.toml sampler --corner slow_cold` gave sampler_thd -70.06 dBc (-70.51 dBc in the CI run on 551343e) and model_thd_agreement 0.63 dB (0.78 dB). The held sample is taken when PHT falls, before the gate line moves, so the slower fall does not enter it. The sampler bench was not run at typical or fast_hot.
+
+With the dip gone, the ballast MIM on BOT3 was removed from the DAC and the ones on bits 4 to 7 were kept for other events (see the DAC notes). The slower gate line and the detector's gate add load to GATE, and sampler_ron_c on the extracted core rose from 0.50, 1.03 and 0.39 ns to 0.51, 1.09 and 0.39 ns at typical, slow_cold and fast_hot (`signoff run signoff/lentil_sar_sampler.toml`, SIGNOFF PASS on commit 52cc759).
+
+Two figures above 2.05 V remain in the core at fast_hot, neither at the hold edge. cmp_en_b at the end of a conversion (2.069 V) is described below. HOLD is kicked to 2.062 V at tracking start, across the BASE switch and pull-down (xbasep, xbasedn), against 2.060 V before.
+
 ## cmp_en_b at the end of a conversion (open)
 
 cmp_en_b still dips to -0.089 V at fast_hot (6678.2 ns) and -0.080 V at slow_cold_high, which puts 2.069 V and 2.060 V across the xcmpenb PMOS and the middle PMOS of xckc. The dip happens at the CLK_A rise that ends a conversion. CLK_A starts pulling ckc_n down, and ckc_n couples into cmp_en_b through the 0.96 fF wire beside it, so the node is already 16 to 19 mV below VSS while the 0.42 um NMOS of xcmpenb still holds it. About 0.4 ns later CMP_EN_A falls from its buffer within about 80 ps. The NMOS turns off and the node floats during the edge, so its channel charge, the overlaps and the 0.45 fF CMP_EN_A wire take it the rest of the way.
