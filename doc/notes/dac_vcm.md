@@ -136,7 +136,7 @@ The kept design is attempt 1 with the 1.0 um bit 5 pull-down. We ran the other c
 | powerdown, fast_hot | `signoff sim signoff/lentil_sar.toml powerdown --corner fast_hot` | 3.2 nA (AVDD plus VREF) |
 | sampler, fast_hot | `signoff sim signoff/lentil_sar.toml sampler --corner fast_hot` | sampler_thd -92.32 dBc, model_thd_agreement 4.07 dB (missed, 3 dB allowed). The old DAC gives -92.17 dBc and 4.25 dB in the same bench, run from a copy of the project with the old lsar_dac, so the gap does not come from this change |
 
-What is left above 2.05 V at fast_hot comes from the hold-edge dip itself. XMPU7, XMPU6 and XMPU5 (2.090, 2.063 and 2.053 V) see AVDD on their gates against their plates, and the pfet segments of the sampler on BOT7 see 2.067 V, with PHS_B at AVDD. At ff, 105 C and 1.98 V with high passives XMPU7 reads 2.076 V. The DAC only sees PHD and PHD_B, so none of its devices can hold the plates in that window, and a gate parked lower costs input leakage (see attempt 3). The fix belongs in the sampling core. In a scratch copy of the attempt 1 fast_hot deck we removed one of the two fingers of the gate-line pull-down from the extraction. GATE then fell over about 2 ns and returned more of its charge to VIN while the segments were still on. BOT7 reached -0.067 V instead of -0.088 V, BOT6 -0.061 V and BOT5 -0.054 V. XMPU7 read 2.062 V, XMPU6 2.042 V and the BOT7 pfet segment 2.047 V. GATE was still at 0.36 V when PHD rose, which is below the segments' threshold with VIN at 0 V but leaves less margin, so a slower gate line has to be checked against PHD at slow_cold and with a high input. lsar_boost and lsar_phase were not changed.
+What is left above 2.05 V at fast_hot comes from the hold-edge dip itself. XMPU7, XMPU6 and XMPU5 (2.090, 2.063 and 2.053 V) see AVDD on their gates against their plates, and the pfet segments of the sampler on BOT7 see 2.067 V, with PHS_B at AVDD. At ff, 105 C and 1.98 V with high passives XMPU7 reads 2.076 V. The DAC only sees PHD and PHD_B, so none of its devices can hold the plates in that window, and a gate parked lower costs input leakage (see attempt 3). The fix belongs in the sampling core. In a scratch copy of the attempt 1 fast_hot deck we removed one of the two fingers of the gate-line pull-down from the extraction. GATE then fell over about 2 ns and returned more of its charge to VIN while the segments were still on. BOT7 reached -0.067 V instead of -0.088 V, BOT6 -0.061 V and BOT5 -0.054 V. XMPU7 read 2.062 V, XMPU6 2.042 V and the BOT7 pfet segment 2.047 V. GATE was still at 0.36 V when PHD rose, which is below the segments' threshold with VIN at 0 V but leaves less margin, so a slower gate line has to be checked against PHD at slow_cold and with a high input. lsar_boost and lsar_phase were not changed in that round. The gate line and the driver enable were later changed in the sampling core, and the dip is now -0.034 V (see the sampler notes, hold edge).
 
 ## Return to 128 at mid-scale codes
 
@@ -157,4 +157,6 @@ Each attempt below was judged with the same command and corner.
 
 The fast_hot and slow_cold figures of the kept design come from `signoff sim signoff/lentil_sar.toml stress --corner X` and the crossing from `signoff sim scripts/crossings.toml stress --corner slow_cold_high`, on the extracted core and comparator at commit 603ac4b plus the delayed PHD_B. With the kept design the worst devices at fast_hot are those of the hold edge and of cmp_en_b, and no return to 128 is among the ten worst.
 
-An asynchronous PD in the middle of a search still parks the code in one step, because the logic's reset sets all eight bits at once. PD in cycle 10 after a code such as 0111 1110 is therefore the same mixed step as before, and no bench runs it.
+An asynchronous PD in the middle of a search still parks the code in one step, because the logic's reset sets all eight bits at once. PD in the high half of cycle 10 of a conversion of code 127 is therefore the same mixed step as before. A scratch copy of benches/stress_codes.sp with PD at 6.40 us read 2.147 V across the BOT7 segment fingers at fast_hot (commit 0daff00). No bench of the sign-off asserts PD during a search, and the case is listed in signoff/pending.
+
+The ballast figures beside XCB4 to XCB7 were measured before the keepers were merged, and the ballast has not been removed again with the keepers in place.
