@@ -305,3 +305,77 @@ the case, the run and the figure.
        extracted (16.47, 26.61 and 12.16 ns on the schematic). Ten-seed
        offset -1.35 to 3.23, -1.12 to 3.33 and -1.48 to 3.23 mV extracted
        (-0.79 to 3.24, -0.84 to 3.24 and -0.69 to 3.37 mV on the schematic)
+
+Review of the drawn comparator
+------------------------------
+
+A review of commit 09c79ec reran CI on a clean clone and read the netlists, the
+layout and the model, each with one scratch simulation. Its cases on the
+thin-oxide stress at mid-scale codes, the hold edge, the comparator enable edge
+and the input leakage are below, each with the run and the figure before and
+after. Its comparator cases (A3, A5 and B1 to B5) are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Run
+     - Figure
+   * - A4
+     - The stress bench converted 0 V and 1.2 V only, so the return to 128
+       never raised bit 7 while bits 6 to 0 fell. From code 127 BOT7 floated
+       between its drivers while the other plates pulled TOP down. The bench
+       now also converts 127.5 and 63.5 LSB. The park is two steps in the
+       logic (bit 7 at the edge that ends the search, bits 6 to 0 at the next
+       falling edge), and bits 7, 6 and 5 have keepers that hold a plate that
+       stays low, so BOT6 no longer follows TOP in the second step.
+     - `signoff sim signoff/lentil_sar.toml stress --corner fast_hot` with the
+       new deck, on 09c79ec and on the kept design (DAC notes); `make
+       stress-codes` on 0daff00 (doc/runs/stress_codes.log); the CI run below
+     - Before 2.213 V at fast_hot (BOT7 segment fingers). After @A4_CI@.
+       Conversions ending at the codes 2^k - 1 and 2^k at seven corners: 98
+       values from 1.685 to 2.084 V, set by the comparator at ss, -40 C,
+       1.98 V. Extracted core and comparator. PD asserted during a search still
+       parks in one step, 2.147 V at fast_hot in a scratch run, listed in
+       signoff/pending
+   * - A1
+     - At the hold edge the gate line fell in about 1.2 ns after PHT had
+       opened, and the segments' channel charge took the floating plates to
+       -0.088 V before PHD let the drivers act. The gate line now falls through
+       a 0.42 um pull-down over about 4.8 ns, and PHD rises only once a
+       detector on the gate line (GATE_LOW, a ratioed NOR of PHS and GATE)
+       sees it low. HOLD was tried for the enable and was too slow at
+       slow_cold (17.8 ns from PHS to PHD). The ballast on BOT3 was removed,
+       and that on bits 4 to 7 stays with the figure each one holds.
+     - stress bench at fast_hot on 09c79ec and 0e84252, with the plate
+       waveforms from ngspice reruns of the run folders (sampler notes);
+       `signoff run signoff/lentil_sar_sampler.toml` on a85af11
+     - BOT7 -0.088 V before, -0.034 V after. XMPU7 2.087 V before, 2.031 V
+       after. PHS to PHD at most 8.94 ns at slow_cold. Ron x C 1.09 ns at
+       slow_cold (1.03 ns before). Extracted core, SIGNOFF PASS
+   * - A2
+     - CMP_EN_A's 50 ps edge switched off the device that held cmp_en_b 0.4 ns
+       after ckc_n had coupled into it. CMP_EN now reaches the phase block
+       through 150 kohm at the block's edge (2.2 and 2.4 ns edges), and the
+       20 fF MIM on cmp_en_b was removed. Changing CMP_EN on the falling edge
+       was rejected, because the clock's fall would race CMP_EN at the
+       comparator clock gate. The other first-stage MIMs stay with their
+       figures.
+     - stress bench at fast_hot on 09c79ec and 89de51a, node extremes from
+       ngspice reruns (sampler notes); logic bench and flow
+     - cmp_en_b -0.089 V before, -0.030 V after, 2.069 V before and 2.035 V
+       after on its devices. Logic 0, 0 and 0 failures, flow slack 0.228 and
+       0.159 ns
+   * - L1
+     - At 105 C the input draws -15.7 nA at 0 V, most of it the charger xcharge
+       conducting into BOOT while BOOT sits below AVDD, and +1 to +1.9 nA above
+       0.4 V from the off pull-downs on the bootstrapped nodes. The model's
+       held value now subtracts R_s·I_in(VIN), with I_in read from the sweep's
+       settled frames with the Ron test currents off, and each ramp lag is
+       referred to the settled reading at its own level.
+     - sampler bench at the three corners on 7895ede (model notes) and the
+       CI run below
+     - model_thd_agreement 2.09, 0.78 and 4.13 dB before (CI on 551343e).
+       After @L1_CI@

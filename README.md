@@ -130,6 +130,7 @@ Other targets:
 | `make linearity` | the model's long records at fast_hot (ramp INL and DNL over 200 capacitor seeds, a 65536-point spectrum), recorded in doc/runs/linearity.log with two plots in doc/ |
 | `make offset-seeds` | the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log |
 | `make crossings` | each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log |
+| `make stress-codes` | the stress script on conversions ending at the codes 2^k - 1 and 2^k (k = 1 to 7) at the three corners and the four crossings, recorded in doc/runs/stress_codes.log |
 | `make gmid` | the gm/ID tables in gmid/, from the kit's models |
 
 The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, comparator layout, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the two drawn cells in doc/layout.png.
