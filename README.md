@@ -48,35 +48,35 @@ The input is sampled on the bottom plates of a binary MIM array through a segmen
 
 ## Results
 
-The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the comparator bench, the sampler bench, the model bench and the Ron x C bench. The comparator lsar_comp is simulated from its extraction in the converter benches (dc_levels, stress, power, powerdown, wake) and the comparator bench. The sampler and model benches are given the core's extraction alone and include the comparator's schematic, so the model's comparator offset and noise come from the schematic. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit 551343e with an empty HOME: signoff/lentil_sar.toml ended SIGNOFF OPEN with only its listed row open, signoff/lentil_sar_comp.toml and signoff/lentil_sar_sampler.toml ended SIGNOFF PASS, make test 195 passed, exit 0, 2101 s on 8 cores, shared for most of its time with the crossing benches below. The margin is the distance to the limit at the worst corner.
+The sampling core lsar_sampler is simulated from its capacitance-only extraction in every bench that holds it: the converter benches, the comparator bench, the sampler bench, the model bench and the Ron x C bench. The comparator lsar_comp is simulated from its extraction in the converter benches (dc_levels, stress, power, powerdown, wake) and the comparator bench. The sampler and model benches are given the core's extraction alone and include the comparator's schematic, so the model's comparator offset and noise come from the schematic. The DAC, reset gates and reservoir are schematics with junction areas and estimated wire loads. All figures come from ngspice 45 with the SKY130 models at the specification's corners, typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Unless a row says otherwise, the run is `signoff run` inside `bash .ci/run` on a fresh clone of commit @RUN@ with an empty HOME: @VERDICT@ The margin is the distance to the limit at the worst corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | conversion_typical, conversion (nine DC levels, worst error) | 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and comparator, schematic blocks | 1.5 LSB | met |
-| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.13 dBc | -70.51 dBc | -92.33 dBc | extracted core, schematic DAC | 10.5 dB | met |
-| model_thd_agreement (model against the held samples) | 3 dB | 2.09 dB | 0.78 dB | 4.13 dB | model and extracted core | -1.13 dB | open at fast_hot (1) |
-| model_sndr (4096 points, 97.02 kHz) | 45 dB | 48.78 dB | 48.90 dB | 48.61 dB | model, parameters from the extracted core and schematic blocks and comparator | 3.61 dB | met |
-| model_sndr_stretch | 48 dB | 48.78 dB | 48.90 dB | 48.61 dB | model | 0.61 dB | met (stretch) |
-| thin_oxide_stress (worst 1.8 V device, from t = 0) | 2.1 V | 1.894 V | 1.810 V | 2.087 V | extracted core and comparator, schematic blocks | 13 mV | met (2) |
-| comparator_offset (ten seeds) | +-6 mV | -1.35 to 3.23 mV | -1.12 to 3.33 mV | -1.48 to 3.23 mV | extracted comparator | 2.67 mV | met |
-| analog_power (AVDD plus VREF) | 10 uW | 6.66 uW | | | extracted core and comparator, schematic blocks | 3.34 uW | met at typical |
-| powerdown_current (AVDD plus VREF, 20 to 30 us after PD) | 0.5 uA | 0.43 nA | 0.29 nA | 3.2 nA | extracted core and comparator, schematic blocks | 497 nA | met |
-| powerdown_current_stretch | 20 nA, typical | 0.43 nA | | | same | 19.6 nA | met (stretch) |
+| sampler_thd (held-sample THD, 96.875 kHz) | -60 dBc | -84.03 dBc | -70.04 dBc | -92.26 dBc | extracted core, schematic DAC | 10.0 dB | met |
+| model_thd_agreement (model against the held samples) | 3 dB | 1.46 dB | 0.99 dB | 1.55 dB | model and extracted core | 1.45 dB | met (1) |
+| model_sndr (4096 points, 97.02 kHz) | 45 dB | 49.21 dB | 49.32 dB | 48.97 dB | model, parameters from the extracted core and schematic blocks and comparator | 3.97 dB | met |
+| model_sndr_stretch | 48 dB | 49.21 dB | 49.32 dB | 48.97 dB | model | 0.97 dB | met (stretch) |
+| thin_oxide_stress (worst 1.8 V device, from t = 0, conversions at 0 V, 1.2 V, 127.5 and 63.5 LSB) | 2.1 V | 1.882 V | 1.797 V | 2.066 V | extracted core and comparator, schematic blocks | 34 mV | met (2) |
+| comparator_offset (ten seeds) | +-6 mV | -1.00 to 2.26 mV | -0.85 to 2.44 mV | -1.11 to 2.14 mV | extracted comparator | 3.56 mV | met |
+| analog_power (AVDD plus VREF) | 10 uW | 6.65 uW | | | extracted core and comparator, schematic blocks | 3.35 uW | met at typical |
+| powerdown_current (AVDD plus VREF, 20 to 30 us after PD) | 0.5 uA | 0.45 nA | 0.32 nA | 7.2 nA | extracted core and comparator, schematic blocks | 493 nA | met |
+| powerdown_current_stretch | 20 nA, typical | 0.45 nA | | | same | 19.5 nA | met (stretch) |
 | wake (first code after wake against the settled code) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and comparator, schematic blocks | 1 LSB | met |
-| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | | RTL, 7792 checks in each simulator | | met, no corner |
+| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | | RTL, 8319 checks in each simulator | | met, no corner |
 | flow_routed | 0 | 0 | | | stock OpenROAD flow, sky130hd | | met, no corner |
-| flow_slack_slow, flow_slack_fast (worst setup or hold, 5% derate) | 0 ns | 0.228 ns (slow), 0.159 ns (fast) | | | the flow's final layout, timed one corner at a time | 0.159 ns | met, no corner |
+| flow_slack_slow, flow_slack_fast (worst setup or hold, 5% derate) | 0 ns | 0.249 ns (slow), 0.170 ns (fast) | | | the flow's final layout, timed one corner at a time | 0.170 ns | met, no corner |
 | reset_gate_spread (project row, review case S1) | 1.3 kohm | 0.089 kohm | 0.146 kohm | 0.074 kohm | schematic | 1.15 kohm | met |
-| sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.50 ns | 1.03 ns | 0.39 ns | extracted core | 0.97 ns | met |
+| sampler_ron_c (signoff/lentil_sar_sampler.toml) | 2 ns | 0.51 ns | 1.09 ns | 0.39 ns | extracted core | 0.91 ns | met |
 | comp_decision_time (signoff/lentil_sar_comp.toml, 1 mV at 0.74 V) | 50 ns | 22.26 ns | 34.58 ns | 16.54 ns | extracted comparator | 15.4 ns | met |
 
-(1) Listed in signoff/pending. The segment term of tau(VIN) now carries each bottom plate's own load (ballast, wire and junctions), read from the sweep's ramp. That took the gap from 2.13, 2.68 and 2.52 dB (CI run on a1e6593) to 2.09, 0.78 and 4.13 dB. At fast_hot the plate junctions shrink as VIN rises, which cancels the model's HD2 (-109.0 dBc against -94.6 dBc in the held record), so the held record's HD2 there has a source that the model does not yet hold. The earlier 2.52 dB rested on the missing plate load standing in for it. See the model notes.
+(1) Open at fast_hot (4.13 dB) in the CI run on 551343e. The held record's HD2 at fast_hot is mostly static: at 105 C the input draws -17 nA at 0 V and 1 to 2 nA above 0.4 V, which moves the held value by R_s·I_in through the bench's 1 kohm. The model's held value now subtracts that term, with I_in read from the tracking sweep's settled frames, and each plate's ramp lag is referred to the settled reading at its own level with the Ron test currents off. The devices behind the leakage are named in the sampler notes.
 
-(2) The aim of 2.05 V or less is not met. At fast_hot the MSB pull-up xmpu7 reads 2.087 V from the dip of the floating plates at the hold edge, and cmp_en_b in the phase block puts 2.069 V on its devices. The attempts and the remaining causes are in the comparator, DAC and sampler notes and in doc/design_review.rst.
+(2) The aim of 2.05 V or less is not met at fast_hot, where the comparator (x5) reads 2.066 V, and at ss, -40 C, 1.98 V, where the comparator reads up to 2.084 V (make stress-codes below). The earlier causes at fast_hot are gone: the return to 128 from mid-scale codes (2.213 V before, now a two-step park and keepers on the upper plates), the hold-edge dip of the plates (xmpu7 2.087 V before, 2.031 V with the slower gate line and the gate-low detector) and the cmp_en_b dip (2.069 V before, 2.035 V with the slower CMP_EN edge). The attempts are in the DAC, sampler and logic notes and in doc/design_review.rst. PD asserted in the middle of a search still parks the code in one step and read 2.147 V at fast_hot in a scratch run. No bench of the sign-off runs that case, and it is listed in signoff/pending.
 
 The model's comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.51, 0.46 and 0.60 mV rms at TOP at the three corners. The model's error budget at each corner is in doc/datasheet.md.
 
-The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its first conversion samples 0 V and its second full scale. The power-down bench converts full scale once, asserts PD at 7 us and reads the current 20 to 30 us after it, once the keepers have brought TOP and REFN to VREF. In the window 1 to 3 us after PD it prints 3.3, 224.9 and 6.3 nA, the keepers' charging current at slow_cold.
+The stress bench judges every instant from t = 0. The converter benches start in the power-down state, which the logic takes at once, because the cosimulation wrapper sends the outputs that are high in power-down inverted and the bench inverts them back. Its conversions sample 0 V, full scale, 127.5 LSB and 63.5 LSB, in that order, and power-down cuts into the fifth. The power-down bench converts full scale once, asserts PD at 7 us and reads the current 20 to 30 us after it, once the keepers have brought TOP and REFN to VREF. In the window 1 to 3 us after PD it prints 3.2, 233.8 and 10.4 nA, the keepers' charging current at slow_cold.
 
 The analog configurations judge each drawn cell alone: zero DRC errors in Magic's and KLayout's decks, an LVS match, the capacitance-only extraction and the cell's own row. signoff/lentil_sar_sampler.toml has sampler_ron_c and signoff/lentil_sar_comp.toml has comp_decision_time. Both ended SIGNOFF PASS in the same CI run.
 
@@ -96,14 +96,16 @@ Other figures of the same run:
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | DAC gain k at TOP (sampler bench) | 0.964 | 0.970 | 0.956 |
-| TOP range during conversions and power-down (stress bench) | 0.43 to 1.50 V | 0.35 to 1.49 V | 0.42 to 1.50 V |
-| Signed model gap and HD2 (sampler bench, model against held) | -2.09 dB, -87.7 against -84.6 dBc | -0.78 dB, -71.5 against -70.7 dBc | -4.13 dB, -109.0 against -94.6 dBc |
+| TOP range during conversions and power-down (stress bench) | 0.43 to 1.49 V | 0.34 to 1.49 V | 0.42 to 1.50 V |
+| Signed model gap and HD2 (sampler bench, model against held) | -1.46 dB, -85.9 against -84.4 dBc | -0.99 dB, -71.2 against -70.2 dBc | -1.55 dB, -96.5 against -94.5 dBc |
+| Input current at 0 V while tracking (sampler bench sweep) | -0.19 nA | -0.13 nA | -17.2 nA |
 
 Runs outside CI, each recorded with what generated it:
 
 - `make linearity` on commit fd519e4 (doc/runs/linearity.log, doc/linearity_worst_seed.png, doc/spectrum_long.png): the model at fast_hot with its parameters simulated there. Over 200 capacitor seeds the largest INL is 0.52 LSB and the largest DNL 0.91 LSB, with no missing code. A 65536-point spectrum gives 48.5 dB SNDR and 64.3 dB SFDR.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. Its benches were run one by one on commit 551343e with the drawn comparator (doc/runs/crossings_stress.log and doc/runs/crossings.log), and every row was met: stress at most 2.083 V (ss, -40 C, 1.98 V, the comparator's lpb buffer; 2.076 V at ff, 105 C, 1.98 V with passives high), 0 LSB for levels 3, 127 and 252 and for the wake, comparator offset -0.004 to 0.55 mV without mismatch, reset gate spread at most 0.194 kohm and Ron x C at most 1.57 ns. signoff sim prints "on the schematic" in these logs, but lsar_sampler and lsar_comp are the extractions.
-- `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added and before the comparator was drawn. All 270 codes were exact (doc/runs/offset_seeds.log). It has not been rerun on the present design: at about four minutes a conversion on this machine it takes over two hours.
+- `make stress-codes` runs the stress script on one conversion ending at each of the codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128, with its return to 128 and the next tracking start, at the three corners and the four crossings (scripts/stress_codes.toml). On commit 0daff00 its 98 runs read 1.685 to 2.084 V (doc/runs/stress_codes.log). The worst per corner is 1.880 V at typical, 1.815 V at slow_cold, 2.066 V at fast_hot, 2.084 V at ss, -40 C, 1.98 V, 1.723 V at ff, 105 C, 1.62 V, 1.807 V at ss, -40 C, 1.62 V with passives low and 2.061 V at ff, 105 C, 1.98 V with passives high, set by the comparator at the high-supply corners. Its stress bench, now with the mid-scale conversions, was rerun at the four crossings on commit 559b61d (doc/runs/crossings_stress_midscale.log): 2.084 V at ss, -40 C, 1.98 V (comparator), 1.723 V at ff, 105 C, 1.62 V, 1.789 V at ss, -40 C, 1.62 V with passives low and 2.062 V at ff, 105 C, 1.98 V with passives high (the unused comparator output buffer xbcmpn). The other crossing benches of `make crossings` were not rerun on the present design.
+- `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added and before the comparator was drawn. All 270 codes were exact (doc/runs/offset_seeds.log). It has not been rerun on the present design. The comparator is still to be changed (its replica drive and layout), and the run is meant for the comparator's last change.
 - The plots in doc/ come from `make plots`, run with HELD_RUN, MODEL_RUN and CONVERSION_RUN pointing at the run folders of the CI run on 551343e (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and from the GDS.
 
 ## Sign-off
