@@ -335,7 +335,7 @@ after. Its comparator cases (A3, A5 and B1 to B5) are not taken yet.
        new deck, on 09c79ec and on the kept design (DAC notes); `make
        stress-codes` on 0daff00 (doc/runs/stress_codes.log); the CI run below
      - Before 2.213 V at fast_hot (BOT7 segment fingers). After, with the new conversions, 1.882, 1.797 and
-       2.066 V at typical, slow_cold and fast_hot in the CI run on @RUN@, the
+       2.066 V at typical, slow_cold and fast_hot in the CI run on 559b61d, the
        fast_hot figure set by the comparator.
        Conversions ending at the codes 2^k - 1 and 2^k at seven corners: 98
        values from 1.685 to 2.084 V, set by the comparator at ss, -40 C,
@@ -380,6 +380,6 @@ after. Its comparator cases (A3, A5 and B1 to B5) are not taken yet.
      - sampler bench at the three corners on 7895ede (model notes) and the
        CI run below
      - model_thd_agreement 2.09, 0.78 and 4.13 dB before (CI on 551343e).
-       After 1.46, 0.99 and 1.55 dB in the CI run on @RUN@ (model and
+       After 1.46, 0.99 and 1.55 dB in the CI run on 559b61d (model and
        extracted core), 1.36, 1.05 and 1.43 dB on 7895ede before the circuit
        changes of this review

@@ -41,16 +41,16 @@ VIN draws a small current of its own while tracking, and through the source resi
 
 | VIN leakage while tracking | typical | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| At 0 V | -0.17 | -0.13 | -15.7 | nA |
-| At 1.2 V | 0.17 | 0.36 | 1.86 | nA |
-| Largest magnitude, 0 to 1.2 V | 0.17 | 0.36 | 15.7 | nA |
-| Largest R_s for 0.5 LSB from the leakage | 13 | 6.5 | 0.149 | Mohm |
+| At 0 V | -0.19 | -0.13 | -17.2 | nA |
+| At 1.2 V | 0.17 | 0.36 | 2.35 | nA |
+| Largest magnitude, 0 to 1.2 V | 0.19 | 0.36 | 17.2 | nA |
+| Largest R_s for 0.5 LSB from the leakage | 12 | 6.5 | 0.136 | Mohm |
 
-A positive current flows into the macro. The figures come from the tracking sweep of `signoff sim signoff/lentil_sar.toml sampler --corner CORNER` on commit 7895ede (extracted core, schematic DAC, reset gates and comparator), read 50 ns before SAMPLE falls at ten levels from 0 to 1.2 V. At fast_hot most of the current below 0.4 V comes from the boost charger (see the sampler notes). The leakage is not the only limit on R_s. Each sample also takes the array's charge from VIN, because the plates start every tracking phase at code 128. Through a bare resistor, R_s·C_in must settle within the 1.25 us of tracking, which allows about 55 kohm with C_in = 4.0 pF at slow_cold. Behind a capacitor much larger than the array, that charge averages to a current of f_s·C·(VIN − VREF/2), up to 0.38 uA for the 3.1 pF array at slow_cold, which allows about 6 kohm. These two figures are calculations from the sweep's C_in and unit capacitance, not simulations at those resistances.
+A positive current flows into the macro. The figures come from the tracking sweep of sampler bench in the CI run on commit 559b61d (extracted core, schematic DAC, reset gates and comparator), read 50 ns before SAMPLE falls at ten levels from 0 to 1.2 V. At fast_hot most of the current below 0.4 V comes from the boost charger (see the sampler notes). The leakage is not the only limit on R_s. Each sample also takes the array's charge from VIN, because the plates start every tracking phase at code 128. Through a bare resistor, R_s·C_in must settle within the 1.25 us of tracking, which allows about 55 kohm with C_in = 4.0 pF at slow_cold. Behind a capacitor much larger than the array, that charge averages to a current of f_s·C·(VIN − VREF/2), up to 0.38 uA for the 3.1 pF array at slow_cold, which allows about 6 kohm. These two figures are calculations from the sweep's C_in and unit capacitance, not simulations at those resistances.
 
 ## Characteristics
 
-Unless a line says otherwise, every figure comes from `signoff run signoff/lentil_sar.toml`, `signoff run signoff/lentil_sar_comp.toml` and `signoff run signoff/lentil_sar_sampler.toml` in one CI run (`bash .ci/run` on a fresh clone of commit @RUN@ with an empty HOME), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The Source column says what was simulated: "extracted" is the drawn core and comparator from their extractions with the other blocks as schematics, "schematic" is schematics only, "model" is the numerical model with its parameters from simulations of the extracted core and the schematic blocks, the comparator included, at that corner.
+Unless a line says otherwise, every figure comes from `signoff run signoff/lentil_sar.toml`, `signoff run signoff/lentil_sar_comp.toml` and `signoff run signoff/lentil_sar_sampler.toml` in one CI run (`bash .ci/run` on a fresh clone of commit 559b61d with an empty HOME), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). The Source column says what was simulated: "extracted" is the drawn core and comparator from their extractions with the other blocks as schematics, "schematic" is schematics only, "model" is the numerical model with its parameters from simulations of the extracted core and the schematic blocks, the comparator included, at that corner.
 
 | Parameter | Condition | typical | slow_cold | fast_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The comparator noise is an estimate. ngspice has no periodic noise analysis, so 
 
 ## Model SNDR and error budget
 
-The model converts a 4096-point coherent sine at 97.02 kHz and takes the SNDR from an FFT. Each term below is that effect alone as an rms error at the input, with DC and the signal bin left out. The quantisation term uses the bit weights simulated at the corner, so it carries their error as well. Figures from the model bench in the CI run on commit @RUN@.
+The model converts a 4096-point coherent sine at 97.02 kHz and takes the SNDR from an FFT. Each term below is that effect alone as an rms error at the input, with DC and the signal bin left out. The quantisation term uses the bit weights simulated at the corner, so it carries their error as well. Figures from the model bench in the CI run on commit 559b61d.
 
 | Term | typical | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ tau(VIN) is 4.74 to 5.02 ns at typical, 5.72 to 7.14 ns at slow_cold and 4.03 to
 
 ![Held-sample spectrum](spectrum_sampler.png)
 
-The held-sample spectrum of the extracted core at slow_cold, the worst corner for THD, with the model's prediction for the same 64 instants (`make plots`, from the sampler bench of the CI run). The model reads 0.99 dB quieter than the transistors here, 1.46 dB at typical and 1.55 dB at fast_hot (CI run on @RUN@). The plot itself comes from the CI run named in the README.
+The held-sample spectrum of the extracted core at slow_cold, the worst corner for THD, with the model's prediction for the same 64 instants (`make plots`, from the sampler bench of the CI run). The model reads 0.99 dB quieter than the transistors here, 1.46 dB at typical and 1.55 dB at fast_hot (CI run on 559b61d). The plot itself comes from the CI run named in the README.
 
 ## Linearity and long spectrum
 
@@ -113,7 +113,7 @@ The held-sample spectrum of the extracted core at slow_cold, the worst corner fo
 
 ## Control logic
 
-The self-checking testbench converts every code from 0 to 255 with single START pulses and again back to back, asserts PD in each of the twelve cycles and checks the park state and the next conversion, and checks idle with the reservoir split and the code at 128. In the CI run on commit @RUN@ it made 8319 checks with no failure in Icarus and in Verilator, cycle 11 included after its falling edge,, and the reset test in Icarus found no unknown output after PD. In the same run, through the stock OpenROAD flow on sky130hd at 2.4 MHz with a 5% derate the logic is 164 standard cells in an 80 x 80 um die, routed with no violation. The worst slack is 0.249 ns at the slow corner (ss, -40 C, 1.60 V Liberty) and 0.170 ns at the fast corner (ff, 100 C, 1.95 V), both hold checks.
+The self-checking testbench converts every code from 0 to 255 with single START pulses and again back to back, asserts PD in each of the twelve cycles and checks the park state and the next conversion, and checks idle with the reservoir split and the code at 128. In the CI run on commit 559b61d it made 8319 checks with no failure in Icarus and in Verilator, cycle 11 included after its falling edge,, and the reset test in Icarus found no unknown output after PD. In the same run, through the stock OpenROAD flow on sky130hd at 2.4 MHz with a 5% derate the logic is 164 standard cells in an 80 x 80 um die, routed with no violation. The worst slack is 0.249 ns at the slow corner (ss, -40 C, 1.60 V Liberty) and 0.170 ns at the fast corner (ff, 100 C, 1.95 V), both hold checks.
 
 ## Layout
 
@@ -123,7 +123,7 @@ The drawn core is 145 x 73 um and the comparator 48.7 x 26.9 um, both written by
 
 ## What was run
 
-- Every row above at the three corners in the CI run on commit @RUN@: the converter benches and the comparator bench with the extracted core and comparator, the sampler bench and the model bench with the extracted core and the schematic comparator, the logic bench, the flow, DRC, LVS and extraction of both drawn cells in both of the kit's decks, and the six planted faults.
+- Every row above at the three corners in the CI run on commit 559b61d: the converter benches and the comparator bench with the extracted core and comparator, the sampler bench and the model bench with the extracted core and the schematic comparator, the logic bench, the flow, DRC, LVS and extraction of both drawn cells in both of the kit's decks, and the six planted faults.
 - `make linearity` at fast_hot on commit fd519e4, and again once its plot titles named the corner, with the same figures (doc/runs/linearity.log). It has not been rerun since the model's plate term was added.
 - The crossing benches on commit 551343e (doc/runs/crossings_stress.log, doc/runs/crossings.log): stress at most 2.083 V, and every other crossing row met. Of these only the stress bench was rerun on the present design, with the mid-scale conversions, on commit 559b61d (doc/runs/crossings_stress_midscale.log): at most 2.084 V, set by the comparator at ss, -40 C, 1.98 V.
 - `make stress-codes` on commit 0daff00 (doc/runs/stress_codes.log): conversions ending at the codes 2^k - 1 and 2^k, k = 1 to 7, at the three corners and the four crossings, 98 runs from 1.685 to 2.084 V.
