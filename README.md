@@ -103,8 +103,8 @@ Other figures of the same run:
 Runs outside CI, each recorded with what generated it:
 
 - `make linearity` on commit fd519e4 (doc/runs/linearity.log, doc/linearity_worst_seed.png, doc/spectrum_long.png): the model at fast_hot with its parameters simulated there. Over 200 capacitor seeds the largest INL is 0.52 LSB and the largest DNL 0.91 LSB, with no missing code. A 65536-point spectrum gives 48.5 dB SNDR and 64.3 dB SFDR.
-- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. Its benches were run one by one on commit 551343e with the drawn comparator (doc/runs/crossings_stress.log and doc/runs/crossings.log), and every row was met: stress at most 2.083 V (ss, -40 C, 1.98 V, the comparator's lpb buffer; 2.076 V at ff, 105 C, 1.98 V with passives high), 0 LSB for levels 3, 127 and 252 and for the wake, comparator offset -0.004 to 0.55 mV without mismatch, reset gate spread at most 0.194 kohm and Ron x C at most 1.57 ns. signoff sim prints "on the schematic" in these logs, but lsar_sampler and lsar_comp are the extractions.
-- `make stress-codes` runs the stress script on one conversion ending at each of the codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128, with its return to 128 and the next tracking start, at the three corners and the four crossings (scripts/stress_codes.toml). On commit 0daff00 its 98 runs read 1.685 to 2.084 V (doc/runs/stress_codes.log). The worst per corner is 1.880 V at typical, 1.815 V at slow_cold, 2.066 V at fast_hot, 2.084 V at ss, -40 C, 1.98 V, 1.723 V at ff, 105 C, 1.62 V, 1.807 V at ss, -40 C, 1.62 V with passives low and 2.061 V at ff, 105 C, 1.98 V with passives high, set by the comparator at the high-supply corners. Its stress bench, now with the mid-scale conversions, was rerun at the four crossings on commit 559b61d (doc/runs/crossings_stress_midscale.log): 2.084 V at ss, -40 C, 1.98 V (comparator), 1.723 V at ff, 105 C, 1.62 V, 1.789 V at ss, -40 C, 1.62 V with passives low and 2.062 V at ff, 105 C, 1.98 V with passives high (the unused comparator output buffer xbcmpn). The other crossing benches of `make crossings` were not rerun on the present design.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. Its benches were run one by one on commit 551343e with the drawn comparator (doc/runs/crossings_stress.log and doc/runs/crossings.log), and every row was met: stress at most 2.083 V (ss, -40 C, 1.98 V, the comparator's lpb buffer; 2.076 V at ff, 105 C, 1.98 V with passives high), 0 LSB for levels 3, 127 and 252 and for the wake, comparator offset -0.004 to 0.55 mV without mismatch, reset gate spread at most 0.194 kohm and Ron x C at most 1.57 ns. signoff sim prints "on the schematic" in these logs, but lsar_sampler and lsar_comp are the extractions. Its stress bench, now with the mid-scale conversions, was rerun at the four crossings on commit 559b61d (doc/runs/crossings_stress_midscale.log): 2.084 V at ss, -40 C, 1.98 V (comparator), 1.723 V at ff, 105 C, 1.62 V, 1.789 V at ss, -40 C, 1.62 V with passives low and 2.062 V at ff, 105 C, 1.98 V with passives high (the unused comparator output buffer xbcmpn). The other crossing benches of `make crossings` were not rerun on the present design.
+- `make stress-codes` runs the stress script on one conversion ending at each of the codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128, with its return to 128 and the next tracking start, at the three corners and the four crossings (scripts/stress_codes.toml). On commit 0daff00 its 98 runs read 1.685 to 2.084 V (doc/runs/stress_codes.log). The worst per corner is 1.880 V at typical, 1.815 V at slow_cold, 2.066 V at fast_hot, 2.084 V at ss, -40 C, 1.98 V, 1.723 V at ff, 105 C, 1.62 V, 1.807 V at ss, -40 C, 1.62 V with passives low and 2.061 V at ff, 105 C, 1.98 V with passives high, set by the comparator and its output buffers at the high-supply corners.
 - `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added and before the comparator was drawn. All 270 codes were exact (doc/runs/offset_seeds.log). It has not been rerun on the present design. The comparator is still to be changed (its replica drive and layout), and the run is meant for the comparator's last change.
 - The plots in doc/ come from scripts/plots.py (the recipe of `make plots`) run on the folders of the CI run on 559b61d (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and doc/layout.png from the GDS by `make doc/layout.png`. The linearity plots come from `make linearity` on fd519e4.
 
