@@ -433,7 +433,7 @@ XMPDD PMD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * HELD-PLATE KEEPERS
 * The pull-downs are sized to fall as fast as the pull-ups rise, which leaves a plate that is held
 * low to follow TOP whenever other plates fall. In the return of code 63 to 128, BOT6 fell to
-* -0.12 V on its 0.42 um pull-down at fast_hot. Each upper plate gets a keeper that a NOR4 turns on
+* -0.12 V on its 0.42 um pull-down at fast_hot. Bits 7, 6 and 5 each get a keeper that a NOR4 turns on
 * about 5 ns after its code and PHD_B have both fallen, so a falling plate is still driven by its
 * matched pull-down alone and a plate that stays low is held by the keeper. A rising code or PHD_B
 * releases the keeper at once. Without the delay on PHD_B the keepers came on at PHD rise, BOT6

@@ -7,8 +7,8 @@ stress: conversions at 0 V, 1.2 V, 127.5 and 63.5 LSB with power-down entry and 
 * Each conversion samples at about 3.35 us plus 5 us per conversion, and VIN
 * moves to the next level while the previous sample is held. The first two
 * samples start from opposite ends of the range. The last two end at codes
-* 127 and 63, so the return to 128 raises bit 7 while bits 6 to 0 fall, and
-* the one before it raises bit 6 while bits 5 to 0 fall.
+* 127 and 63, whose returns to 128 raise bit 7 and lower bits 6 to 0, the
+* second with BOT6 held low while bits 5 to 0 fall.
 .param mid_high={127.5 * vref / 256}
 .param mid_low={63.5 * vref / 256}
 vvin vin_src 0 pwl(0 0 4u 0 4.1u {vref} 9u {vref} 9.1u {mid_high} 14u {mid_high} 14.1u {mid_low})
