@@ -297,7 +297,7 @@ XCB2 BOT2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * About 135 fF on bits 4 to 7. They were added for the dip at the hold edge, which the
 * sampling core now keeps near -0.03 V, and stay for the plates that float at tracking
 * start or are held while TOP moves. The figure is the worst DAC device without the MIM.
-* Bit 3 needs none (2.045 V without it at fast_hot).
+* Bit 3 has none, and its keeper holds it while the other plates fall.
 XCB4 BOT4 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.051 V on the bit 4 stack at tracking start, fast_hot, with bit 3 bare
 XCB5 BOT5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.074 V on the MSB pull-up in the bit 5 decision, ss -40C 1.98 V
 XCB6 BOT6 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 2.055 V on the bit 6 pull-up in the bit 5 decision, ss -40C 1.98 V
@@ -433,13 +433,15 @@ XMPDD PMD DND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * HELD-PLATE KEEPERS
 * The pull-downs are sized to fall as fast as the pull-ups rise, which leaves a plate that is held
 * low to follow TOP whenever other plates fall. In the return of code 63 to 128, BOT6 fell to
-* -0.12 V on its 0.42 um pull-down at fast_hot. Bits 7, 6 and 5 each get a keeper that a NOR4 turns on
-* about 5 ns after its code and PHD_B have both fallen, so a falling plate is still driven by its
-* matched pull-down alone and a plate that stays low is held by the keeper. A rising code or PHD_B
-* releases the keeper at once. Without the delay on PHD_B the keepers came on at PHD rise, BOT6
-* outran BOT7 and TOP fell to 0.14 V at slow_cold.
-XRKP PHD_B PHDS_B VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm, shared by the three keepers
-XCKP PHDS_B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+* -0.12 V on its 0.42 um pull-down at fast_hot, and in the return of code 119, BOT3 fell to -0.13 V
+* on its stack. Every bit gets a keeper that a NOR4 turns on about 5 ns after its code and PHD_B have
+* both fallen, so a falling plate is still driven by its matched pull-down alone and a plate that
+* stays low is held by the keeper. A rising code or PHD_B releases the keeper at once. Without the
+* delay on PHD_B the keepers came on at PHD rise, BOT6 outran BOT7 and TOP fell to 0.14 V at slow_cold.
+* The shared PHD_B copy is 50 kohm into 100 fF. At 250 kohm into 20 fF the eight NOR4 gates coupled
+* it to -0.095 V as the falling codes discharged their stacks, 2.075 V across the keepers' PMOS.
+XRKP PHD_B PHDS_B VSS sky130_fd_pr__res_high_po_0p35 l=49.2 $ 50 kohm
+XCKP PHDS_B VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
 XRK7 DF7 DFS7 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
 XCK7 DFS7 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the resistor about 5 ns
 XKA7 KA7 DFS7 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -473,5 +475,63 @@ XKF5 DK5 DFS5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XKG5 DK5 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases it at tracking start
 XKH5 DK5 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK5 BOT5 DK5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the pull-down, held in the MSB decision
+
+* The copies of bits 4 to 0 are taken ahead of the code resistor. Behind a 100 kohm code
+* resistor the delay network held DF 0.25 V up and delayed the bit's fall by 0.4 ns.
+XRK4 D4_A DFS4 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK4 DFS4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XKA4 KA4 DFS4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKB4 KB4 PHDS_B KA4 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC4 KC4 DF4 KB4 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD4 DK4 PHD_B KC4 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE4 DK4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF4 DK4 DFS4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG4 DK4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH4 DK4 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK4 BOT4 DK4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the stack's width, beside its 135 fF ballast
+XRK3 D3_A DFS3 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK3 DFS3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XKA3 KA3 DFS3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKB3 KB3 PHDS_B KA3 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC3 KC3 DF3 KB3 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD3 DK3 PHD_B KC3 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE3 DK3 DF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF3 DK3 DFS3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG3 DK3 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH3 DK3 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK3 BOT3 DK3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the largest plate without ballast
+XRK2 D2_A DFS2 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK2 DFS2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XKA2 KA2 DFS2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKB2 KB2 PHDS_B KA2 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC2 KC2 DF2 KB2 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD2 DK2 PHD_B KC2 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE2 DK2 DF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF2 DK2 DFS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG2 DK2 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH2 DK2 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2 BOT2 DK2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XRK1 D1_A DFS1 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK1 DFS1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XKA1 KA1 DFS1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKB1 KB1 PHDS_B KA1 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC1 KC1 DF1 KB1 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD1 DK1 PHD_B KC1 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE1 DK1 DF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF1 DK1 DFS1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG1 DK1 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH1 DK1 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1 BOT1 DK1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XRK0 D0_A DFS0 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
+XCK0 DFS0 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XKA0 KA0 DFS0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKB0 KB0 PHDS_B KA0 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKC0 KC0 DF0 KB0 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKD0 DK0 PHD_B KC0 AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKE0 DK0 DF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF0 DK0 DFS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKG0 DK0 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH0 DK0 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK0 BOT0 DK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends lsar_dac
