@@ -16,7 +16,7 @@ A conversion takes twelve cycles of the 2.4 MHz clock.
 
 The sampling instant is the fall of the reset gate line RG, about 1.5 ns after PHT falls at the start of cycle 3 and before PHS falls. RG is lifted to about 1.7 AVDD by a doubler that is recharged whenever PHT is low, so it is fresh at the start of every tracking phase whatever the idle time. START is synchronised by two flops, and conversions follow back to back while it is high. At the edge that ends the search the code becomes the result with bit 7 set, and at the falling edge of cycle 11 bits 6 to 0 return to 0, so each step only raises or only lowers plates. Between conversions, and in power-down, the macro holds the state of cycle 11 with the code at 128 and the reservoir split.
 
-PD is asserted asynchronously and released through a two-flop synchroniser. In power-down the clocks stop, DATA is cleared and every switch control is forced to its park state. Nothing needs to settle after release, so the first conversion can start at the first START seen after the synchroniser. PD parks the code in one step. Asserted in the middle of a search, for example in cycle 10 of a conversion of code 127, it can put up to 2.147 V across the BOT7 switch fingers at fast_hot (a scratch run, see the DAC notes), so PD should be asserted between conversions.
+PD is asserted asynchronously and released through a two-flop synchroniser. In power-down the clocks stop, DATA is cleared and every switch control is forced to its park state. Nothing needs to settle after release, so the first conversion can start at the first START seen after the synchroniser. PD parks the code in one step. Asserted in the middle of a search, for example in cycle 10 of a conversion of code 127, it can put up to 2.149 V across the BOT7 switch fingers at fast_hot (a scratch run, see the DAC notes), so PD should be asserted between conversions.
 
 ![One conversion](conversion.png)
 

@@ -157,6 +157,26 @@ Each attempt below was judged with the same command and corner.
 
 The fast_hot and slow_cold figures of the kept design come from `signoff sim signoff/lentil_sar.toml stress --corner X` and the crossing from `signoff sim scripts/crossings.toml stress --corner slow_cold_high`, on the extracted core and comparator at commit 603ac4b plus the delayed PHD_B. With the kept design the worst devices at fast_hot are those of the hold edge and of cmp_en_b, and no return to 128 is among the ten worst.
 
-An asynchronous PD in the middle of a search still parks the code in one step, because the logic's reset sets all eight bits at once. PD in the high half of cycle 10 of a conversion of code 127 is therefore the same mixed step as before. A scratch copy of benches/stress_codes.sp with PD at 6.40 us read 2.147 V across the BOT7 segment fingers at fast_hot (commit 0daff00). No bench of the sign-off asserts PD during a search, and the case is listed in signoff/pending.
+An asynchronous PD in the middle of a search still parks the code in one step, because the logic's reset sets all eight bits at once. PD in the high half of cycle 10 of a conversion of code 127 is therefore the same mixed step as before. A scratch copy of benches/stress_codes.sp with PD at 6.40 us read 2.147 V across the BOT7 segment fingers at fast_hot (commit 0daff00), and 2.149 V with the keepers of the lower bits (commit c778639, next section). No bench of the sign-off asserts PD during a search, and the case is listed in signoff/pending.
 
 The ballast figures beside XCB4 to XCB7 were measured before the keepers were merged, and the ballast has not been removed again with the keepers in place.
+
+## Lower plates held low in the second park step
+
+The mid-scale conversions and `make stress-codes` never ended at a code in which one of bits 4 to 0 is clear and the rest of bits 6 to 0 are set. In the return to 128 from code 119 (0111 0111), the second park step clears bits 6, 5, 4, 2, 1 and 0 together and takes TOP down by 119 LSB, while BOT3 stays low. BOT3 was held only by its pull-down stack (0.84/0.95 under 0.84/0.15), which is sized to match the pull-up's slew, and it had neither a keeper nor ballast. It followed TOP to -0.130 V at fast_hot and to -0.165 V at ss, -40 C, 1.98 V with passives high, which put 2.110 and 2.145 V across XMPU3, XMPS3 and the BOT3 pfet segment. Code 247 gives the same step, and code 96 read 2.092 V at the second corner. BOT4 has its ballast and stayed under the limit (-0.092 V at code 111). The sign-off now converts these codes in the row return_thin_oxide_stress, and `make stress-codes` converts them at the crossings.
+
+Each attempt was judged by ngspice reruns of copies of the code 119 run folders from `signoff sim scripts/stress_codes.toml stress_codes --at level=119`, with the netlist of the attempt in place of lsar_dac, at fast_hot and at ss, -40 C, 1.98 V. The PD case of the section above was rerun in the same way.
+
+- The keeper of bits 7 to 5 was copied to bits 4 to 0 (1 um on bit 4, 0.84 um on bit 3, 0.42 um on bits 2 to 0). BOT3 stayed above -0.05 V, but the eight NOR4 gates on the shared PHD_B copy (250 kohm into 20 fF) coupled it to -0.095 V as the falling codes discharged their PMOS stacks, which put 2.075 V across the keepers' PMOS.
+- The shared PHD_B copy became 50 kohm into 100 fF, with the same 5 ns. It now moves by 27 mV, and fast_hot read 2.063 V, set by the comparator. The delayed code copy of the lower bits hung from DF behind the 100 kohm code resistor, though, so DF first fell only to 0.25 V and each lower bit fell 0.44 ns later than before. In the PD case this happened to hold BOT7 at -0.054 V (2.062 V), but it shifts the driver timing of every decision, so it was not kept.
+- Kept: the delayed copies of bits 4 to 0 are taken from the code input ahead of the code resistor. DF falls as before, and the NOR4 adds about 2.5 fF to it.
+
+| Run | Before | Kept design |
+|---|---|---|
+| code 119, fast_hot | 2.1099 V, BOT3 -0.130 V | 2.0635 V (comparator), BOT3 -0.048 V at tracking start, worst DAC device 2.042 V |
+| code 119, ss, -40 C, 1.98 V | 2.1336 V | 2.0833 V (comparator), BOT3 -0.034 V, worst DAC device 2.034 V |
+| code 119, ss, -40 C, 1.98 V, passives high | 2.1448 V, BOT3 -0.165 V | 2.0835 V (comparator), BOT3 -0.036 V |
+| code 96, ss, -40 C, 1.98 V, passives high | 2.0915 V, BOT3 -0.111 V | 2.0822 V (`signoff sim` with a scratch corner) |
+| PD at 6.40 us in code 127, fast_hot | 2.1464 V | 2.1489 V |
+
+With the kept design DF0 dips to -0.062 V at tracking start (-0.034 V before), where the keeper's NOR4 now hangs on it as well, and the devices on DF0 see 2.042 V at fast_hot. The PD case grows by 2.5 mV, within the tenth of its 47 mV excess that a change here may cost.
