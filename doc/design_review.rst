@@ -342,6 +342,11 @@ after. Its comparator cases (A3, A5 and B1 to B5) are not taken yet.
        1.98 V. Extracted core and comparator. PD asserted during a search still
        parks in one step, 2.147 V at fast_hot in a scratch run, listed in
        signoff/pending
+   * - A4b
+     - Returns from codes such as 119 left BOT3 on its slew-matched stack
+       while TOP fell. Bits 4 to 0 now have keepers.
+     - return_thin_oxide_stress, CI run on fc76a43
+     - 2.1095 V before, 2.066 V after at fast_hot
    * - A1
      - At the hold edge the gate line fell in about 1.2 ns after PHT had
        opened, and the segments' channel charge took the floating plates to
