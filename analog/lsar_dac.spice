@@ -488,7 +488,7 @@ XKE4 DK4 DF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XKF4 DK4 DFS4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKG4 DK4 PHD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKH4 DK4 PHDS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK4 BOT4 DK4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the stack's width, beside its 135 fF ballast
+XMK4 BOT4 DK4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, beside the 135 fF ballast
 XRK3 D3_A DFS3 VSS sky130_fd_pr__res_high_po_0p35 l=249 $ 250 kohm
 XCK3 DFS3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 XKA3 KA3 DFS3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
