@@ -109,7 +109,7 @@ Runs outside CI, each recorded with what generated it:
 
 - `make linearity` on commit fd519e4 (doc/runs/linearity.log, doc/linearity_worst_seed.png, doc/spectrum_long.png): the model at fast_hot with its parameters simulated there. Over 200 capacitor seeds the largest INL is 0.52 LSB and the largest DNL 0.91 LSB, with no missing code. A 65536-point spectrum gives 48.5 dB SNDR and 64.3 dB SFDR.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss, -40 C, 1.98 V; ff, 105 C, 1.62 V; ss, -40 C, 1.62 V with resistors and capacitors low; ff, 105 C, 1.98 V with them high) through scripts/crossings.toml, whose rows carry the specification's limits. Its benches were run one by one on commit 551343e with the drawn comparator (doc/runs/crossings_stress.log and doc/runs/crossings.log), and every row was met: stress at most 2.083 V (ss, -40 C, 1.98 V, the comparator's lpb buffer; 2.076 V at ff, 105 C, 1.98 V with passives high), 0 LSB for levels 3, 127 and 252 and for the wake, comparator offset -0.004 to 0.55 mV without mismatch, reset gate spread at most 0.194 kohm and Ron x C at most 1.57 ns. signoff sim prints "on the schematic" in these logs, but lsar_sampler and lsar_comp are the extractions. Its stress bench, now with the mid-scale conversions, was rerun at the four crossings on commit 559b61d, before the keepers of bits 4 to 0 (doc/runs/crossings_stress_midscale.log): 2.084 V at ss, -40 C, 1.98 V (comparator), 1.723 V at ff, 105 C, 1.62 V, 1.789 V at ss, -40 C, 1.62 V with passives low and 2.062 V at ff, 105 C, 1.98 V with passives high (the unused comparator output buffer xbcmpn). The other crossing benches of `make crossings` were not rerun on the present design.
-- `make stress-codes` runs the stress script on one conversion ending at each of the codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128, and at the codes with one of bits 5 to 0 clear and the rest of bits 6 to 0 set (95, 96, 111, 119, 123, 125, 126, 223, 239, 247, 251, 253, 254), with its return to 128 and the next tracking start, at the three corners and the four crossings (scripts/stress_codes.toml). On commit c778639 its 189 runs read 1.685 to 2.084 V (doc/runs/stress_codes.log). The worst per corner is 1.882 V at typical, 1.8125 V at slow_cold, 2.067 V at fast_hot, 2.084 V at ss, -40 C, 1.98 V, 1.728 V at ff, 105 C, 1.62 V, 1.821 V at ss, -40 C, 1.62 V with passives low and 2.061 V at ff, 105 C, 1.98 V with passives high, set by the comparator and its output buffers at the high-supply corners. Before the keepers of bits 4 to 0, the returns from codes 119 and 247 read 2.1095 and 2.1093 V at fast_hot and 2.1336 and 2.1331 V at ss, -40 C, 1.98 V (scratch `signoff sim scripts/stress_codes.toml` runs on 9a8598d, DAC notes).
+- `make stress-codes` runs the stress script on one conversion ending at each of the codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128, at the codes with one of bits 5 to 0 clear and the rest of bits 6 to 0 set (95, 111, 119, 123, 125, 126, 223, 239, 247, 251, 253, 254) and at code 96 (0110 0000), with its return to 128 and the next tracking start, at the three corners and the four crossings (scripts/stress_codes.toml). On commit c778639 its 189 runs read 1.685 to 2.084 V (doc/runs/stress_codes.log). The worst per corner is 1.882 V at typical, 1.8125 V at slow_cold, 2.067 V at fast_hot, 2.084 V at ss, -40 C, 1.98 V, 1.728 V at ff, 105 C, 1.62 V, 1.821 V at ss, -40 C, 1.62 V with passives low and 2.061 V at ff, 105 C, 1.98 V with passives high, set by the comparator and its output buffers at the high-supply corners. Before the keepers of bits 4 to 0, the returns from codes 119 and 247 read 2.1095 and 2.1093 V at fast_hot and 2.1336 and 2.1331 V at ss, -40 C, 1.98 V (scratch `signoff sim scripts/stress_codes.toml` runs on 9a8598d, DAC notes).
 - `make offset-seeds` converted the nine levels at each of the three corners with the comparator bench's ten mismatch seeds (270 conversions, every device mismatched) on commit af277b8, before the upper-plate ballast was added and before the comparator was drawn. All 270 codes were exact (doc/runs/offset_seeds.log). It has not been rerun on the present design. The comparator is still to be changed (its replica drive and layout), and the run is meant for the comparator's last change.
 - The plots in doc/ come from scripts/plots.py (the recipe of `make plots`) run on the folders of the CI run on fc76a43 (the sampler bench at slow_cold, the model at fast_hot, dc_levels at typical and level 127), and doc/layout.png from the GDS by `make doc/layout.png`. The linearity plots come from `make linearity` on fd519e4.
 
@@ -137,7 +137,7 @@ Other targets:
 | `make linearity` | the model's long records at fast_hot (ramp INL and DNL over 200 capacitor seeds, a 65536-point spectrum), recorded in doc/runs/linearity.log with two plots in doc/ |
 | `make offset-seeds` | the nine levels at the three corners with the comparator bench's ten mismatch seeds, recorded in doc/runs/offset_seeds.log |
 | `make crossings` | each block's shortest bench at the four crossings, recorded in doc/runs/crossings.log |
-| `make stress-codes` | the stress script on conversions ending at the codes 2^k - 1 and 2^k (k = 1 to 7) and at the codes that hold one of bits 5 to 0 low in the second park step, at the three corners and the four crossings, recorded in doc/runs/stress_codes.log |
+| `make stress-codes` | the stress script on conversions ending at the codes 2^k - 1 and 2^k (k = 1 to 7) and at the codes that hold lower plates low in the second park step, at the three corners and the four crossings, recorded in doc/runs/stress_codes.log |
 | `make gmid` | the gm/ID tables in gmid/, from the kit's models |
 
 The design notes are in doc/notes/ (sampler, DAC and reservoir, comparator, comparator layout, reset, layout, model, logic), the review of the plan and of the first converter in doc/design_review.rst, the datasheet in doc/datasheet.md and a plot of the two drawn cells in doc/layout.png.

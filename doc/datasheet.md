@@ -68,7 +68,7 @@ Unless a line says otherwise, every figure comes from `signoff run signoff/lenti
 | Power-down current, AVDD plus VREF | 20 to 30 us after PD | 0.52 | 0.35 | 7.9 | 500 (20 stretch) | nA | extracted |
 | First conversion 1 us after wake | against the settled code | 0 | 0 | 0 | 1 | LSB | extracted |
 | Largest voltage on a 1.8 V device | conversions of 0 V, 1.2 V, 127.5 and 63.5 LSB, power-down and wake | 1.882 | 1.777 | 2.065 | 2.1 | V | extracted |
-| Largest voltage on a 1.8 V device | one conversion ending at each of 13 codes that hold one of bits 5 to 0 low in the second park step, its return to 128 and the next tracking start | 1.882 | 1.810 | 2.066 | 2.1 | V | extracted |
+| Largest voltage on a 1.8 V device | one conversion ending at each of 13 codes that hold lower plates low in the second park step, its return to 128 and the next tracking start | 1.882 | 1.810 | 2.066 | 2.1 | V | extracted |
 | TOP range | stress bench | 0.43 to 1.49 | 0.34 to 1.48 | 0.42 to 1.50 | | V | extracted |
 | Top-plate reset gate spread | 0.75 to 1.05 V | 0.089 | 0.146 | 0.074 | 1.3 | kohm | schematic |
 | DAC gain k at TOP | sampler bench | 0.964 | 0.970 | 0.956 | | | extracted |
@@ -127,6 +127,6 @@ The drawn core is 145 x 73 um and the comparator 48.7 x 26.9 um, both written by
 - Every row above at the three corners in the CI run on commit fc76a43: the converter benches and the comparator bench with the extracted core and comparator, the sampler bench and the model bench with the extracted core and the schematic comparator, the logic bench, the flow, DRC, LVS and extraction of both drawn cells in both of the kit's decks, and the six planted faults.
 - `make linearity` at fast_hot on commit fd519e4, and again once its plot titles named the corner, with the same figures (doc/runs/linearity.log). It has not been rerun since the model's plate term was added.
 - The crossing benches on commit 551343e (doc/runs/crossings_stress.log, doc/runs/crossings.log): stress at most 2.083 V, and every other crossing row met. Of these only the stress bench was rerun, with the mid-scale conversions, on commit 559b61d before the keepers of bits 4 to 0 (doc/runs/crossings_stress_midscale.log): at most 2.084 V, set by the comparator at ss, -40 C, 1.98 V.
-- `make stress-codes` on commit c778639 (doc/runs/stress_codes.log): conversions ending at the codes 2^k - 1 and 2^k, k = 1 to 7, and at the 13 codes that hold one of bits 5 to 0 low in the second park step, at the three corners and the four crossings, 189 runs from 1.685 to 2.084 V.
+- `make stress-codes` on commit c778639 (doc/runs/stress_codes.log): conversions ending at the codes 2^k - 1 and 2^k, k = 1 to 7, and at the 13 codes that hold lower plates low in the second park step, at the three corners and the four crossings, 189 runs from 1.685 to 2.084 V.
 - `make offset-seeds` on commit af277b8 (doc/runs/offset_seeds.log): 270 conversions, every code exact. Not rerun on the drawn comparator, nor on the present DAC and logic.
 - Not run: any extraction of the DAC, reset gates and reservoir, antenna checks of the drawn cells, and a clock duty cycle other than 50% in the logic bench.
